@@ -1,0 +1,15 @@
+# ==============================================================================
+# design_missing_tech.toml    design file naming an absent technology file
+# ==============================================================================
+
+[design]
+name       = "lo_pll"
+technology = "../../tech/nokit.toml"
+
+[cap_array]
+cell        = "cap_array"
+device      = "cap_cmim"
+unit_width  = "12 um"
+unit_height = "12 um"
+dummy_rings = 1
+members     = [{ name = "c1", units = 46 }, { name = "c2", units = 3 }]

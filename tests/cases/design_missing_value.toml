@@ -1,0 +1,14 @@
+# ==============================================================================
+# design_missing_value.toml    design file without the unit height
+# ==============================================================================
+
+[design]
+name       = "lo_pll"
+technology = "../../tech/sg13g2_lv.toml"
+
+[cap_array]
+cell        = "cap_array"
+device      = "cap_cmim"
+unit_width  = "12 um"
+dummy_rings = 1
+members     = [{ name = "c1", units = 46 }, { name = "c2", units = 3 }]

@@ -1,0 +1,15 @@
+# ==============================================================================
+# design_odd_counts.toml    design file whose counts cannot be centred
+# ==============================================================================
+
+[design]
+name       = "lo_pll"
+technology = "../../tech/sg13g2_lv.toml"
+
+[cap_array]
+cell        = "cap_array"
+device      = "cap_cmim"
+unit_width  = "12 um"
+unit_height = "12 um"
+dummy_rings = 1
+members     = [{ name = "c1", units = 45 }, { name = "c2", units = 3 }]

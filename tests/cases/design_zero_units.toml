@@ -1,0 +1,15 @@
+# ==============================================================================
+# design_zero_units.toml    design file with a member of no units
+# ==============================================================================
+
+[design]
+name       = "lo_pll"
+technology = "../../tech/sg13g2_lv.toml"
+
+[cap_array]
+cell        = "cap_array"
+device      = "cap_cmim"
+unit_width  = "12 um"
+unit_height = "12 um"
+dummy_rings = 1
+members     = [{ name = "c1", units = 46 }, { name = "c2", units = 0 }]

@@ -1,0 +1,116 @@
+// =============================================================================
+// extracted_capacitance.rs    hand calculation against the extracted array
+// =============================================================================
+// The array is drawn into build/ and extracted by `signoff extract`, so this
+// test needs the signoff command on PATH and fails without it.
+
+mod common;
+
+use std::collections::BTreeMap;
+use std::process::Command;
+
+use common::{pllgen, root};
+
+// -----------------------------------------------------------------------------
+// Hand calculation
+// -----------------------------------------------------------------------------
+// A 12 um x 12 um unit at 1.5 fF/um2 and 0.04 fF/um of perimeter:
+// 144 * 1.5 + 48 * 0.04 = 217.92 fF. C1 has 46 units, C2 has 3.
+
+const UNIT_FF: f64 = 217.92;
+const C1_FF: f64 = 46.0 * UNIT_FF;
+const C2_FF: f64 = 3.0 * UNIT_FF;
+
+// -----------------------------------------------------------------------------
+// Extracted netlist
+// -----------------------------------------------------------------------------
+
+fn spice_number(text: &str) -> f64 {
+    let lower = text.to_ascii_lowercase();
+    let (number, scale) = match lower.trim_end_matches(char::is_alphabetic) {
+        n if n.len() == lower.len() => (n, 1.0),
+        n => {
+            let scale = match &lower[n.len()..] {
+                "f" => 1e-15,
+                "p" => 1e-12,
+                "n" => 1e-9,
+                "u" => 1e-6,
+                "m" => 1e-3,
+                "k" => 1e3,
+                other => panic!("unknown suffix {other} in {text}"),
+            };
+            (n, scale)
+        }
+    };
+    number.parse::<f64>().unwrap_or_else(|_| panic!("not a number: {text}")) * scale
+}
+
+/// Total capacitance at each net: unit devices from their size, plus wiring.
+fn node_capacitance(netlist: &str) -> BTreeMap<String, f64> {
+    let mut total: BTreeMap<String, f64> = BTreeMap::new();
+    let mut ended = false;
+    for line in netlist.lines().map(str::trim).filter(|l| !l.is_empty()) {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        match fields[0].chars().next().unwrap() {
+            '*' => {}
+            '.' if fields[0] == ".subckt" => {}
+            '.' if fields[0] == ".ends" => ended = true,
+            'X' if fields.get(3) == Some(&"cap_cmim") => {
+                let mut size = BTreeMap::new();
+                for parameter in &fields[4..] {
+                    let (key, value) = parameter.split_once('=').expect("key=value");
+                    size.insert(key, spice_number(value) * 1e6);
+                }
+                let (w, l) = (size["w"], size["l"]);
+                let farads = (1.5 * w * l + 0.04 * 2.0 * (w + l)) * 1e-15;
+                for net in &fields[1..3] {
+                    *total.entry(net.to_string()).or_default() += farads;
+                }
+            }
+            'C' if fields.len() == 4 => {
+                let farads = spice_number(fields[3]);
+                for net in &fields[1..3] {
+                    *total.entry(net.to_string()).or_default() += farads;
+                }
+            }
+            'R' if fields.len() == 4 => {}
+            _ => panic!("unparsed line in the extracted netlist: {line}"),
+        }
+    }
+    assert!(ended, "the extracted netlist is cut short");
+    total
+}
+
+#[test]
+fn parser_refuses_garbled_lines() {
+    let garbled = ".subckt x a b\nQ1 a b c npn\n.ends x\n";
+    assert!(std::panic::catch_unwind(|| node_capacitance(garbled)).is_err());
+    let truncated = ".subckt x a b\nC1 a b 1f\n";
+    assert!(std::panic::catch_unwind(|| node_capacitance(truncated)).is_err());
+}
+
+#[test]
+fn extracted_members_match_hand_calculation() {
+    let design = std::fs::read_to_string(root().join("designs/lo_pll.toml")).unwrap();
+    for fact in ["unit_width  = \"12 um\"", "unit_height = \"12 um\"", "units = 46 }", "units = 3 }"] {
+        assert!(design.contains(fact), "the hand calculation assumes {fact}");
+    }
+
+    let built = pllgen(&["layout", "designs/lo_pll.toml"], &root());
+    assert!(built.status.success(), "{}", String::from_utf8_lossy(&built.stderr));
+    let extract = Command::new("signoff")
+        .args(["extract", "signoff/lo_pll.toml", "cap_array"])
+        .current_dir(root())
+        .output()
+        .expect("the signoff command runs");
+    assert!(extract.status.success(), "{}", String::from_utf8_lossy(&extract.stderr));
+
+    let netlist = std::fs::read_to_string(root().join("build/extracted/cap_array.spice")).unwrap();
+    let total = node_capacitance(&netlist);
+    for (net, hand) in [("c1", C1_FF), ("c2", C2_FF)] {
+        let extracted = total[net] * 1e15;
+        let error = (extracted - hand).abs() / hand;
+        println!("{net}: hand {hand:.1} fF, extracted {extracted:.1} fF, {:.2}%", error * 100.0);
+        assert!(error <= 0.05, "{net}: hand {hand:.1} fF against {extracted:.1} fF");
+    }
+}

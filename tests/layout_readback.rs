@@ -1,0 +1,91 @@
+// =============================================================================
+// layout_readback.rs    the drawn array read back through gds21
+// =============================================================================
+
+mod common;
+
+use common::{pllgen, root, scratch};
+use gds21::{GdsElement, GdsLibrary};
+
+fn shapes_on(library: &GdsLibrary, cell: &str, layer: (i16, i16)) -> Vec<[i32; 4]> {
+    let structure = library.structs.iter().find(|s| s.name == cell).expect("cell in GDS");
+    structure
+        .elems
+        .iter()
+        .filter_map(|element| match element {
+            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == layer => {
+                let xs = b.xy.iter().map(|p| p.x);
+                let ys = b.xy.iter().map(|p| p.y);
+                Some([xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?])
+            }
+            _ => None,
+        })
+        .collect()
+}
+
+fn built_library(test: &str) -> GdsLibrary {
+    let out = scratch(test);
+    let result = pllgen(&["layout", "designs/lo_pll.toml", "--out", out.to_str().unwrap()], &root());
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    GdsLibrary::load(out.join("gds/cap_array.gds")).expect("GDS reads back")
+}
+
+#[test]
+fn mim_count_is_members_plus_dummies() {
+    let library = built_library("readback_mim");
+
+    // 46 + 3 units on a 7 x 7 grid, and one ring of 32 dummies around it
+    let mims = shapes_on(&library, "cap_array", (36, 0));
+    assert_eq!(mims.len(), 46 + 3 + 32);
+}
+
+#[test]
+fn units_have_the_design_size() {
+    let library = built_library("readback_size");
+    for mim in shapes_on(&library, "cap_array", (36, 0)) {
+        assert_eq!((mim[2] - mim[0], mim[3] - mim[1]), (12_000, 12_000));
+    }
+}
+
+#[test]
+fn metal5_encloses_every_mim() {
+    let library = built_library("readback_enclosure");
+    let sheets = shapes_on(&library, "cap_array", (67, 0));
+    assert_eq!(sheets.len(), 1);
+    let sheet = sheets[0];
+    for mim in shapes_on(&library, "cap_array", (36, 0)) {
+        assert!(mim[0] - sheet[0] >= 600 && mim[1] - sheet[1] >= 600);
+        assert!(sheet[2] - mim[2] >= 600 && sheet[3] - mim[3] >= 600);
+    }
+}
+
+#[test]
+fn every_unit_meets_one_strap() {
+    let library = built_library("readback_straps");
+    let mims = shapes_on(&library, "cap_array", (36, 0));
+    let vias = shapes_on(&library, "cap_array", (133, 0));
+    for mim in &mims {
+        let inside = vias
+            .iter()
+            .filter(|v| v[0] >= mim[0] && v[1] >= mim[1] && v[2] <= mim[2] && v[3] <= mim[3])
+            .count();
+        assert_eq!(inside, 1, "unit at {mim:?}");
+    }
+}
+
+#[test]
+fn ports_are_labelled_on_metal() {
+    let library = built_library("readback_labels");
+    let structure = &library.structs[0];
+    let labels: Vec<(String, i16)> = structure
+        .elems
+        .iter()
+        .filter_map(|element| match element {
+            GdsElement::GdsTextElem(t) => Some((t.string.clone(), t.layer)),
+            _ => None,
+        })
+        .collect();
+    for (port, layer) in [("c1", 126), ("c2", 126), ("vss", 126), ("vss", 67)] {
+        assert!(labels.contains(&(port.to_string(), layer)), "{port} on {layer}: {labels:?}");
+    }
+}
