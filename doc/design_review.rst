@@ -110,7 +110,8 @@ now in the architecture.
        targets of the design file until the tables exist.
      - The pending items of the signoff run in CI, and sizing tests with
        targets and with a missing named table.
-     - covered: pending items of the signoff run
+     - open: the open list is in place, and the sizing tests come with the
+       sizing
    * - R9. CI time
      - The closed-loop benches added up to about 485 core-minutes.
      - Blocks CI on any machine.
@@ -150,9 +151,10 @@ now in the architecture.
 Three rows are partly in place. For R5, builds already go under build/, and
 [[rebuilt]] compares the committed netlist/ and lef/ views of cap_array with
 fresh builds. The sized file and the fault patch test come with the sizing, so
-R5 stays open. R8 is covered for the order of work and the open list, which
-signoff/pending now carries. Its sizing tests, with targets and with a missing
-named table, land with the sizing and are named here then. For R9, the measured
+R5 stays open. For R8, signoff/pending now carries every unbuilt cell, bench,
+goal and fault under plan: keys, and CI prints it. Its sizing tests, with
+targets and with a missing named table, land with the sizing, so R8 stays open
+until then. For R9, the measured
 wall time of CI is recorded in the README, and doc/ci_budget.rst is written
 with the closed-loop benches. The design review leaves one point of R9 open,
 because on a 2-core machine CI would still exceed 60 minutes.

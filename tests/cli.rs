@@ -4,7 +4,7 @@
 
 mod common;
 
-use common::{case, files_under, pllgen, root, scratch};
+use common::{case, files_under, pllgen, pllgen_ok, root, scratch};
 
 // -----------------------------------------------------------------------------
 // Refusals
@@ -105,8 +105,7 @@ fn design_views_name_their_command() {
     let out = scratch("design_views");
     let design = root().join("designs").join("lo_pll.toml");
     for verb in ["netlist", "layout"] {
-        let result = pllgen(&[verb, design.to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
-        assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+        pllgen_ok(&[verb, design.to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
     }
 
     let spice = std::fs::read_to_string(out.join("netlist/cap_array.spice")).unwrap();
@@ -120,8 +119,7 @@ fn design_views_name_their_command() {
 fn committed_views_match_a_fresh_build() {
     let out = scratch("committed_views");
     for verb in ["netlist", "layout"] {
-        let result = pllgen(&[verb, "designs/lo_pll.toml", "--out", out.to_str().unwrap()], &root());
-        assert!(result.status.success());
+        pllgen_ok(&[verb, "designs/lo_pll.toml", "--out", out.to_str().unwrap()], &root());
     }
     for view in ["netlist/cap_array.spice", "lef/cap_array.lef"] {
         let committed = std::fs::read_to_string(root().join(view)).unwrap();
@@ -134,8 +132,7 @@ fn committed_views_match_a_fresh_build() {
 fn standalone_array_writes_three_views() {
     let out = scratch("standalone");
     let spec = case("array_three_members.toml");
-    let result = pllgen(&["array", spec.to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
-    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    pllgen_ok(&["array", spec.to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
 
     let spice = std::fs::read_to_string(out.join("netlist/three_caps.spice")).unwrap();
     assert!(spice.lines().nth(1) == Some(".subckt three_caps a b c vss"), "{spice}");
@@ -144,4 +141,36 @@ fn standalone_array_writes_three_views() {
     assert_eq!(spice.matches(" c vss cap_cmim").count(), 1);
     assert!(out.join("gds/three_caps.gds").is_file());
     assert!(out.join("lef/three_caps.lef").is_file());
+}
+
+// -----------------------------------------------------------------------------
+// Limits of the unit size
+// -----------------------------------------------------------------------------
+
+fn accepted(file: &str, test: &str) {
+    let out = scratch(test);
+    let input = case(file);
+    pllgen_ok(&["array", input.to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
+}
+
+#[test]
+fn narrowest_unit_for_the_straps_is_accepted() {
+    accepted("array_unit_width_least.toml", "width_least");
+}
+
+#[test]
+fn unit_one_step_narrower_is_refused() {
+    let message = refused("array", "array_unit_width_under.toml", "width_under");
+    assert_names(&message, &["array.unit_width", "11395 nm", "11400 nm"]);
+}
+
+#[test]
+fn shortest_unit_for_a_landing_is_accepted() {
+    accepted("array_unit_height_least.toml", "height_least");
+}
+
+#[test]
+fn unit_one_step_shorter_is_refused() {
+    let message = refused("array", "array_unit_height_under.toml", "height_under");
+    assert_names(&message, &["array.unit_height", "2935 nm", "2940 nm"]);
 }

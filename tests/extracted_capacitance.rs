@@ -9,7 +9,7 @@ mod common;
 use std::collections::BTreeMap;
 use std::process::Command;
 
-use common::{pllgen, root};
+use common::{pllgen_ok, root};
 
 // -----------------------------------------------------------------------------
 // Hand calculation
@@ -96,8 +96,7 @@ fn extracted_members_match_hand_calculation() {
         assert!(design.contains(fact), "the hand calculation assumes {fact}");
     }
 
-    let built = pllgen(&["layout", "designs/lo_pll.toml"], &root());
-    assert!(built.status.success(), "{}", String::from_utf8_lossy(&built.stderr));
+    pllgen_ok(&["layout", "designs/lo_pll.toml"], &root());
     let extract = Command::new("signoff")
         .args(["extract", "signoff/lo_pll.toml", "cap_array"])
         .current_dir(root())

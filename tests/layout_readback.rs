@@ -4,7 +4,7 @@
 
 mod common;
 
-use common::{pllgen, root, scratch};
+use common::{case, pllgen_ok, root, scratch};
 use gds21::{GdsElement, GdsLibrary};
 
 fn shapes_on(library: &GdsLibrary, cell: &str, layer: (i16, i16)) -> Vec<[i32; 4]> {
@@ -25,8 +25,7 @@ fn shapes_on(library: &GdsLibrary, cell: &str, layer: (i16, i16)) -> Vec<[i32; 4
 
 fn built_library(test: &str) -> GdsLibrary {
     let out = scratch(test);
-    let result = pllgen(&["layout", "designs/lo_pll.toml", "--out", out.to_str().unwrap()], &root());
-    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    pllgen_ok(&["layout", "designs/lo_pll.toml", "--out", out.to_str().unwrap()], &root());
     GdsLibrary::load(out.join("gds/cap_array.gds")).expect("GDS reads back")
 }
 
@@ -88,4 +87,23 @@ fn ports_are_labelled_on_metal() {
     for (port, layer) in [("c1", 126), ("c2", 126), ("vss", 126), ("vss", 67)] {
         assert!(labels.contains(&(port.to_string(), layer)), "{port} on {layer}: {labels:?}");
     }
+}
+
+#[test]
+fn odd_unit_keeps_every_shape_on_the_grid() {
+    let out = scratch("readback_grid");
+    let spec = case("array_odd_grid_unit.toml");
+    pllgen_ok(&["array", spec.to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
+
+    let library = GdsLibrary::load(out.join("gds/odd_grid_unit.gds")).unwrap();
+    let mut checked = 0;
+    for element in &library.structs[0].elems {
+        if let GdsElement::GdsBoundary(boundary) = element {
+            for point in &boundary.xy {
+                assert!(point.x % 5 == 0 && point.y % 5 == 0, "layer {} off grid at {point:?}", boundary.layer);
+                checked += 1;
+            }
+        }
+    }
+    assert!(checked > 0);
 }

@@ -239,8 +239,10 @@ fn join_names(names: &[&str]) -> String {
 }
 
 // Fewest unused cells, then nearest to square, then no taller than wide.
+type GridKey = (bool, usize, usize, bool);
+
 fn inner_grid(total: usize, need_centre: bool) -> (usize, usize) {
-    let mut best: Option<((bool, usize, usize, bool), usize, usize)> = None;
+    let mut best: Option<(GridKey, usize, usize)> = None;
     for rows in 1..=total {
         if need_centre && rows % 2 == 0 {
             continue;

@@ -21,6 +21,7 @@ pub struct Geometry {
     pub pitch_x: i64,
     pub pitch_y: i64,
     pub plate_inset: i64,
+    pub landing_y: i64,
     pub vias_x: Vec<i64>,
     pub vias_y: Vec<i64>,
     pub strap_x: Vec<i64>,
@@ -31,15 +32,25 @@ pub struct Geometry {
 }
 
 /// Via positions along a side: as many as fit between the margins, centred.
-fn via_row(tech: &Tech, length: i64, margin: i64, size: i64, space: i64) -> Result<Vec<i64>> {
+fn via_row(tech: &Tech, side: &str, length: i64, margin: i64, size: i64, space: i64) -> Result<Vec<i64>> {
     let room = length - 2 * margin;
     if room < size {
-        return Err(Error::new(format!("a unit side of {length} nm holds no via")));
+        return Err(side_error(side, format!("a unit side of {length} nm holds no Vmim")));
     }
     let count = (room - size) / (size + space) + 1;
     let span = count * size + (count - 1) * space;
     let start = margin + ((room - span) / 2).div_euclid(tech.grid()) * tech.grid();
     Ok((0..count).map(|index| start + index * (size + space)).collect())
+}
+
+/// Midpoint of two coordinates, on the grid.
+fn middle(tech: &Tech, low: i64, high: i64) -> i64 {
+    low + ((high - low) / 2).div_euclid(tech.grid()) * tech.grid()
+}
+
+/// An error about one side of the unit, keyed by its field of the array table.
+fn side_error(side: &str, reason: String) -> Error {
+    Error { file: None, key: Some(side.to_string()), reason }
 }
 
 impl CapArray {
@@ -59,8 +70,23 @@ impl CapArray {
         let via = tech.rule("topvia1_size")?;
         let margin = (plate_inset + tech.rule("tm1_enclose_tv1")?).max(tech.rule("mim_enclose_via")?);
         let space = tech.rule("topvia1_space")?;
-        let vias_x = via_row(tech, width, margin, via, space)?;
-        let vias_y = via_row(tech, height, margin, via, space)?;
+        let vias_x = via_row(tech, "unit_width", width, margin, via, space)?;
+        let vias_y = via_row(tech, "unit_height", height, margin, via, space)?;
+
+        // The plate is a TopMetal1 wire and lands a TopVia2
+        let landing = tech.rule("topvia2_size")? / 2 + tech.rule("tm1_enclose_tv2")?;
+        let least_plate = tech.rule("topmetal1_width")?.max(2 * landing);
+        for (side, length) in [("unit_width", width), ("unit_height", height)] {
+            if length - 2 * plate_inset < least_plate {
+                return Err(side_error(
+                    side,
+                    format!("a unit side of {length} nm is under the least of {} nm", least_plate + 2 * plate_inset),
+                ));
+            }
+        }
+
+        // Landings on the grid, half a grid step low where the height is odd
+        let landing_y = middle(tech, 0, height);
 
         // Straps spread evenly over the column pitch, across columns too, with
         // the ground strap between the members' as a shield
@@ -71,7 +97,6 @@ impl CapArray {
         let strap_width = tech.rule("topmetal2_width")?;
         let strap_pitch = (pitch_x / straps).div_euclid(2 * grid) * 2 * grid;
         let strap_space = tech.rule("topmetal2_space")?;
-        let landing = tech.rule("topvia2_size")? / 2 + tech.rule("tm1_enclose_tv2")?;
         let least_pitch = strap_width + strap_space;
         let slot_x: Vec<i64> =
             (0..straps).map(|index| -gap / 2 + strap_pitch / 2 + index * strap_pitch).collect();
@@ -83,10 +108,13 @@ impl CapArray {
             && slot_x.first().is_some_and(|x| x - landing >= plate_inset)
             && slot_x.last().is_some_and(|x| x + landing <= width - plate_inset);
         if !fits {
-            return Err(Error::new(format!(
-                "a unit {width} nm wide cannot carry {straps} TopMetal2 straps; about {} nm is needed",
-                straps * least_pitch
-            )));
+            return Err(side_error(
+                "unit_width",
+                format!(
+                    "a unit {width} nm wide cannot carry {straps} TopMetal2 straps, which need {} nm",
+                    straps * least_pitch - gap
+                ),
+            ));
         }
 
         // Array and buses, ground nearest the array over the Metal5 sheet
@@ -136,7 +164,7 @@ impl CapArray {
             (array.y1 + enclosure).max(buses[ground].y1),
         );
 
-        Ok(Geometry { pitch_x, pitch_y, plate_inset, vias_x, vias_y, strap_x, straps: straps_drawn, array, buses, sheet })
+        Ok(Geometry { pitch_x, pitch_y, plate_inset, landing_y, vias_x, vias_y, strap_x, straps: straps_drawn, array, buses, sheet })
     }
 
     /// First and last column that hold units of a net.
@@ -181,7 +209,7 @@ impl CapArray {
                 }
             }
             let strap = x0 + geometry.strap_x[unit.strap];
-            cell.rect(topvia2, Rect::centred(strap, y0 + height / 2, via2_size, via2_size));
+            cell.rect(topvia2, Rect::centred(strap, y0 + geometry.landing_y, via2_size, via2_size));
         }
 
         // Straps and buses
@@ -190,7 +218,7 @@ impl CapArray {
             for strap in straps {
                 cell.rect(topmetal2, *strap);
                 let x = (strap.x0 + strap.x1) / 2;
-                cell.rect(topvia2, Rect::centred(x, (bus.y0 + bus.y1) / 2, via2_size, via2_size));
+                cell.rect(topvia2, Rect::centred(x, middle(tech, bus.y0, bus.y1), via2_size, via2_size));
             }
         }
         for bus in &geometry.buses {
@@ -203,7 +231,7 @@ impl CapArray {
         let space = tech.rule("topvia1_space")?;
         let mut x = ground.x0 + enclose;
         while x + via1_size + enclose <= ground.x1 {
-            let y = (ground.y0 + ground.y1) / 2;
+            let y = middle(tech, ground.y0, ground.y1);
             cell.rect(topvia1, Rect::centred(x + via1_size / 2, y, via1_size, via1_size));
             x += via1_size + space;
         }

@@ -63,7 +63,10 @@ impl CapArray {
         let array = CapArray { spec: spec.clone(), pattern, units, nets };
         array.geometry(tech).map_err(|error| match error.file {
             Some(_) => error,
-            None => Error::at_key(source, format!("{table}.unit_width"), error.reason),
+            None => {
+                let field = error.key.unwrap_or_else(|| "unit_width".to_string());
+                Error::at_key(source, format!("{table}.{field}"), error.reason)
+            }
         })?;
         Ok(array)
     }

@@ -1,6 +1,8 @@
 // =============================================================================
-// common.rs    shared helpers of the integration tests
+// common/mod.rs    shared helpers of the integration tests
 // =============================================================================
+
+#![allow(dead_code)]
 
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
@@ -42,4 +44,10 @@ pub fn files_under(folder: &Path) -> Vec<PathBuf> {
         }
     }
     found
+}
+
+/// Runs a command that must succeed.
+pub fn pllgen_ok(arguments: &[&str], directory: &Path) {
+    let result = pllgen(arguments, directory);
+    assert!(result.status.success(), "{arguments:?}: {}", String::from_utf8_lossy(&result.stderr));
 }
