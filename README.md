@@ -85,12 +85,19 @@ with the netlist that `signoff extract` writes.
 | Coupling c1 to c2 | | 14.8 fF |
 | Area | | 14,079 um2 |
 
+Three limits of the unit size are tested just past each side: a unit must be at
+least 11.4 um wide to carry three TopMetal2 straps, and at least 2.94 um tall so
+that its top plate lands a TopVia2. Units of an odd number of grid steps keep
+every shape on the 5 nm grid. These variants were also run through the kit's
+KLayout DRC deck once, outside CI, with no violation.
+
 ## 5. Sign-off state
 
-The last CI run on a clean clone (`bash .ci/run`, 8 cores, empty HOME) took
-51 s of wall time and ended in SIGNOFF OPEN. cap_array passes drc, lvs, pex,
-lef and rebuilt. Every specification row is open in signoff/pending, because
-no bench exists yet.
+`bash .ci/run` on a clean clone of this commit's parent, with shared/ beside
+it, an empty HOME and 8 cores, took 44 s of wall time on 2026-12-19. It ran 59
+tests, all passing, and ended in SIGNOFF OPEN. cap_array passes drc, lvs, pex,
+lef and rebuilt, and the copied limits pass lock. Every specification row is
+open in signoff/pending, because no bench exists yet.
 
 ## 6. Repository
 
