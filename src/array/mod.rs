@@ -238,7 +238,7 @@ fn join_names(names: &[&str]) -> String {
     }
 }
 
-// Fewest unused cells, then nearest to square, then no taller than wide.
+// Not elongated, then fewest unused cells, then nearest to square, then no taller than wide.
 type GridKey = (bool, usize, usize, bool);
 
 fn inner_grid(total: usize, need_centre: bool) -> (usize, usize) {

@@ -123,7 +123,7 @@ impl CapArray {
         let array = Rect::new(0, 0, cols * pitch_x - gap, rows * pitch_y - gap);
         let bus_height = [
             tech.rule("topmetal1_width")?,
-            tech.rule("topvia2_size")? + 2 * tech.rule("tm1_enclose_tv2")?,
+            2 * landing,
             via + 2 * tech.rule("tm1_enclose_tv1")?,
         ]
         .into_iter()
