@@ -218,13 +218,16 @@ the architecture (S1), sections 4.5, 5.2 and 7.2 (S2), sections 4.3 and 7.2
      - cp_mismatch could pass at tt and fail at ss_hot.
      - The 30 mismatch samples must run at every corner, and the CP must be
        sized for the mean + 3 sigma result at ss_hot.
-     - The charge_pump bench with 30 samples at every corner.
-     - open: not built yet, listed as plan:charge_pump:mismatch_corners in
-       signoff/pending
+     - The locked row cp_mismatch, which names all five corners, so that
+       signoff runs its 30 fixed-seed samples at each corner.
+     - open: the row itself now samples every corner. lo_pll:spec:cp_mismatch
+       stays in signoff/pending until the charge pump is drawn.
 
-Note that rms_jitter is a stretch row, held at tt only. S4 changes the bench
-and the sizing, not the row, since cp_mismatch already holds at every corner
-while the architecture samples mismatch at tt alone.
+Note that rms_jitter is a stretch row, held at tt only. S4 changed the locked
+row and not its limit. A row with samples and no list of corners is sampled at
+tt alone, so cp_mismatch now names all five corners, and section 2 of the
+architecture samples mismatch at each of them. The charge pump must still be
+sized for the mean + 3 sigma result at ss_hot.
 
 
 3. Calculations

@@ -46,9 +46,12 @@ fn main() -> ExitCode {
         Command::Array { spec, out } => commands::array(spec, out),
     };
     match result {
-        Ok(paths) => {
-            for path in paths {
+        Ok(report) => {
+            for path in report.written {
                 println!("wrote {}", path.display());
+            }
+            for note in report.notes {
+                println!("{note}");
             }
             ExitCode::SUCCESS
         }

@@ -80,8 +80,18 @@ fn zero_units_are_refused() {
 
 #[test]
 fn uncentrable_counts_are_refused() {
-    let message = refused("netlist", "design_odd_counts.toml", "odd_counts");
-    assert_names(&message, &["design_odd_counts.toml", "cap_array.members", "c1", "c2", "centre"]);
+    let message = refused("netlist", "design_single_units.toml", "single_units");
+    assert_names(&message, &["design_single_units.toml", "cap_array.members", "c1, c2, c3, c4 and c5", "centre"]);
+}
+
+#[test]
+fn two_odd_counts_are_accepted() {
+    let out = scratch("two_odd_counts");
+    let input = case("design_two_odd_counts.toml");
+    pllgen_ok(&["netlist", input.to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
+    let spice = std::fs::read_to_string(out.join("netlist/cap_array.spice")).unwrap();
+    assert_eq!(spice.matches(" c1 vss cap_cmim").count(), 45);
+    assert_eq!(spice.matches(" c2 vss cap_cmim").count(), 3);
 }
 
 #[test]

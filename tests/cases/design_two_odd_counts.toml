@@ -1,5 +1,5 @@
 # ==============================================================================
-# design_odd_counts.toml    design file whose counts cannot be centred
+# design_two_odd_counts.toml    design file with two odd unit counts
 # ==============================================================================
 
 [design]

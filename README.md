@@ -32,6 +32,8 @@ command that CI calls.
 
 pllgen itself has the commands below. Each writes nothing when it fails, and
 each generated text file names the command that wrote it in its first line.
+After the files, each command prints every array member's centroid, in unit
+pitches from the array centre.
 
 | Command | Output |
 |---|---|
@@ -54,7 +56,10 @@ The project needs the tools below on PATH.
 
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which is the state of
-the project while blocks are still missing.
+the project while blocks are still missing. The specification's rows hold at
+each of the five corners unless a row names fewer. Mismatch is sampled with 30
+fixed seeds at each of the five corners, because the row cp_mismatch names them
+all.
 
 pllgen uses the crates gds21, lef21, clap, serde, toml and chrono (chrono gives
 every GDS a fixed date, so that the same design always gives the same file).
@@ -68,6 +73,17 @@ plate lies on one Metal5 sheet, which is vss. Each top plate meets its net's
 TopMetal2 strap through one TopVia2 at the same place in every unit, and the
 straps end on TopMetal1 buses above the array, where c1, c2 and vss are
 labelled. The dummies' top plates reach vss through their own straps.
+
+Units in point-symmetric pairs have their centroid at the centre, and so does
+an even member. An odd member takes the centre cell, or three cells whose
+offsets from the centre sum to zero, such as (-1, -1), (1, 0) and (0, 1) unit
+pitches. Two odd members share such a triplet and its mirror image. Both need a
+grid with an odd number of rows and columns. Only one member of a single unit
+can take the centre cell, so where two or more members have one unit each,
+pllgen places one unit of every odd member in the cells nearest the centre of
+a grid with an even side, which keeps every centroid within half a unit pitch
+of the centre. It refuses only what neither placement holds, such as five
+members of one unit each.
 
 A strap runs only in the columns that hold its net. A first drawing with every
 strap in every column coupled c1 to c2 by 110 fF, a sixth of C2, which would
@@ -90,6 +106,27 @@ least 11.4 um wide to carry three TopMetal2 straps, and at least 2.94 um tall so
 that its top plate lands a TopVia2. Units of an odd number of grid steps keep
 every shape on the 5 nm grid. These variants were also run through the kit's
 KLayout DRC deck once, outside CI, with no violation.
+
+The arrays of odd members below are built by the tests in
+tests/array_centroids.rs, which follow each unit from its TopVia2 up its strap
+to a labelled bus in the GDS and check each member's count and centroid. On
+2026-12-19 the five that build were also run once through `signoff run --only
+drc,lvs,pex,lef` in a scratch copy of the project that listed them as its cells.
+All five passed. These arrays are not signed off in CI, where only cap_array
+is.
+
+| Case | Members (units) | Unit (um) | Rings | Centroids |
+|---|---|---|---|---|
+| array_odd_23_39_34 | 23, 39, 34 | 18 x 6 | 2 | exact |
+| array_odd_1_11 | 1, 11 | 12 x 3 | 1 | exact |
+| array_odd_7_13 | 7, 13 | 30 x 30 | 2 | exact |
+| array_odd_1_40_17 | 1, 40, 17 | 20 x 10 | 1 | exact |
+| array_single_units | 1, 1, 6 | 16 x 8 | 1 | 0.5 pitch on each axis for the single units |
+| array_five_single_units | 1, 1, 1, 1, 1 | 24 x 8 | 1 | refused |
+
+The counts 23, 39 and 34, and 1 and 11, come from a random draw of array
+specifications that the first pattern refused. Their unit sizes and ring counts
+were chosen for these cases.
 
 ## 5. Sign-off state
 
