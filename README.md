@@ -130,11 +130,11 @@ were chosen for these cases.
 
 ## 5. Sign-off state
 
-`bash .ci/run` on a clean clone of this commit's parent, with shared/ beside
-it, an empty HOME and 8 cores, took 44 s of wall time on 2026-12-19. It ran 59
-tests, all passing, and ended in SIGNOFF OPEN. cap_array passes drc, lvs, pex,
-lef and rebuilt, and the copied limits pass lock. Every specification row is
-open in signoff/pending, because no bench exists yet.
+`bash .ci/run` on a clean clone of commit 08f97f0, with shared/ beside it, an
+empty HOME and 8 cores, took 45 s of wall time on 2026-12-19. It ran 80 tests,
+all passing, and ended in SIGNOFF OPEN. cap_array passes drc, lvs, pex, lef and
+rebuilt, and the copied limits pass lock. Every specification row is open in
+signoff/pending, because no bench exists yet.
 
 ## 6. Repository
 
