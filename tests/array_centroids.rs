@@ -7,7 +7,7 @@ mod common;
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use common::{case, files_under, pllgen, root, scratch};
+use common::{case, files_under, pllgen, root, scratch, shapes_on};
 use gds21::{GdsElement, GdsLibrary};
 
 type Box4 = [i64; 4];
@@ -28,21 +28,6 @@ struct Drawn {
     centre: (f64, f64),
 }
 
-fn boxes(library: &GdsLibrary, layer: (i16, i16)) -> Vec<Box4> {
-    library.structs[0]
-        .elems
-        .iter()
-        .filter_map(|element| match element {
-            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == layer => {
-                let xs = b.xy.iter().map(|p| i64::from(p.x));
-                let ys = b.xy.iter().map(|p| i64::from(p.y));
-                Some([xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?])
-            }
-            _ => None,
-        })
-        .collect()
-}
-
 fn inside(inner: &Box4, outer: &Box4) -> bool {
     inner[0] >= outer[0] && inner[1] >= outer[1] && inner[2] <= outer[2] && inner[3] <= outer[3]
 }
@@ -57,10 +42,11 @@ fn least_step(values: impl Iterator<Item = i64>) -> i64 {
 /// Each unit's net, followed from its TopVia2 up its strap to a labelled bus.
 fn read_units(gds: &Path) -> Drawn {
     let library = GdsLibrary::load(gds).expect("GDS reads back");
-    let mims = boxes(&library, MIM);
-    let vias = boxes(&library, TOPVIA2);
-    let straps = boxes(&library, TOPMETAL2);
-    let buses = boxes(&library, TOPMETAL1_PIN);
+    let cell = library.structs[0].name.clone();
+    let mims = shapes_on(&library, &cell, MIM);
+    let vias = shapes_on(&library, &cell, TOPVIA2);
+    let straps = shapes_on(&library, &cell, TOPMETAL2);
+    let buses = shapes_on(&library, &cell, TOPMETAL1_PIN);
     let labels: Vec<(String, i64, i64)> = library.structs[0]
         .elems
         .iter()

@@ -4,24 +4,8 @@
 
 mod common;
 
-use common::{case, pllgen_ok, root, scratch};
+use common::{case, pllgen_ok, root, scratch, shapes_on};
 use gds21::{GdsElement, GdsLibrary};
-
-fn shapes_on(library: &GdsLibrary, cell: &str, layer: (i16, i16)) -> Vec<[i32; 4]> {
-    let structure = library.structs.iter().find(|s| s.name == cell).expect("cell in GDS");
-    structure
-        .elems
-        .iter()
-        .filter_map(|element| match element {
-            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == layer => {
-                let xs = b.xy.iter().map(|p| p.x);
-                let ys = b.xy.iter().map(|p| p.y);
-                Some([xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?])
-            }
-            _ => None,
-        })
-        .collect()
-}
 
 fn built_library(test: &str) -> GdsLibrary {
     let out = scratch(test);

@@ -321,6 +321,14 @@ fn pair_order(inner: &Inner) -> Vec<Cell> {
     cells
 }
 
+/// Mirror pairs of each member, its odd unit left out.
+fn pair_counts(members: &[Member]) -> Vec<u64> {
+    members
+        .iter()
+        .map(|member| u64::from(member.units / 2))
+        .collect()
+}
+
 /// Gives the free pairs out in `order`, interleaving members by their share.
 fn fill_pairs(inner: &mut Inner, order: &[Cell], pairs: Vec<u64>) -> Option<()> {
     let shares = pairs.clone();
@@ -401,10 +409,7 @@ fn place_exact(
 ) -> Option<Inner> {
     let mut inner = Inner::new(rows, cols);
     let order = pair_order(&inner);
-    let mut pairs: Vec<u64> = members
-        .iter()
-        .map(|member| u64::from(member.units / 2))
-        .collect();
+    let mut pairs = pair_counts(members);
 
     if let Some(member) = centre {
         inner.set(inner.centre()?, Slot::Member(member));
@@ -503,11 +508,7 @@ fn place_near(members: &[Member], odd: &[usize], rows: usize, cols: usize) -> Op
         }
     }
 
-    let pairs = members
-        .iter()
-        .map(|member| u64::from(member.units / 2))
-        .collect();
-    fill_pairs(&mut inner, &order, pairs)?;
+    fill_pairs(&mut inner, &order, pair_counts(members))?;
     Some(inner)
 }
 

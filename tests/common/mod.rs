@@ -7,6 +7,8 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+use gds21::{GdsElement, GdsLibrary};
+
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
@@ -50,4 +52,21 @@ pub fn files_under(folder: &Path) -> Vec<PathBuf> {
 pub fn pllgen_ok(arguments: &[&str], directory: &Path) {
     let result = pllgen(arguments, directory);
     assert!(result.status.success(), "{arguments:?}: {}", String::from_utf8_lossy(&result.stderr));
+}
+
+/// Bounding boxes of a cell's boundaries on one GDS layer and datatype.
+pub fn shapes_on(library: &GdsLibrary, cell: &str, layer: (i16, i16)) -> Vec<[i64; 4]> {
+    let structure = library.structs.iter().find(|s| s.name == cell).expect("cell in GDS");
+    structure
+        .elems
+        .iter()
+        .filter_map(|element| match element {
+            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == layer => {
+                let xs = b.xy.iter().map(|p| i64::from(p.x));
+                let ys = b.xy.iter().map(|p| i64::from(p.y));
+                Some([xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?])
+            }
+            _ => None,
+        })
+        .collect()
 }
