@@ -4,10 +4,12 @@
 
 use std::path::{Path, PathBuf};
 
+use crate::array::{Member, Pattern};
 use crate::blocks::cap_array::CapArray;
-use crate::design::{ArraySpec, Design, StandaloneArray};
+use crate::blocks::mirror_array::MirrorArray;
+use crate::design::{ArrayKind, Design, StandaloneArray};
 use crate::error::Result;
-use crate::layout::{to_gds, to_lef};
+use crate::layout::{to_gds, to_lef, Cell};
 use crate::output::{write_all, Output};
 use crate::tech::Tech;
 
@@ -17,30 +19,72 @@ pub struct Report {
     pub notes: Vec<String>,
 }
 
-impl Report {
-    fn new(outputs: Vec<Output>, arrays: &[&CapArray]) -> Report {
-        Report {
-            written: outputs.into_iter().map(|output| output.path).collect(),
-            notes: arrays.iter().flat_map(|array| centroid_notes(array)).collect(),
+/// One array as the commands see it: its pattern, SPICE and drawing.
+enum Built {
+    Caps(CapArray),
+    Mirror(MirrorArray),
+}
+
+impl Built {
+    fn cell(&self) -> &str {
+        match self {
+            Built::Caps(array) => &array.spec.cell,
+            Built::Mirror(array) => &array.spec.cell,
+        }
+    }
+
+    fn pattern(&self) -> &Pattern {
+        match self {
+            Built::Caps(array) => &array.pattern,
+            Built::Mirror(array) => &array.pattern,
+        }
+    }
+
+    fn members(&self) -> &[Member] {
+        match self {
+            Built::Caps(array) => &array.spec.members,
+            Built::Mirror(array) => &array.spec.members,
+        }
+    }
+
+    fn spice(&self, command: &str) -> String {
+        match self {
+            Built::Caps(array) => array.circuit().to_spice(command),
+            Built::Mirror(array) => array.circuit().to_spice(command),
+        }
+    }
+
+    fn drawing(&self, tech: &Tech) -> Result<Cell> {
+        match self {
+            Built::Caps(array) => array.layout(tech),
+            Built::Mirror(array) => array.layout(tech),
         }
     }
 }
 
-fn centroid_notes(array: &CapArray) -> Vec<String> {
+impl Report {
+    fn new(outputs: Vec<Output>, arrays: &[Built]) -> Report {
+        Report {
+            written: outputs.into_iter().map(|output| output.path).collect(),
+            notes: arrays.iter().flat_map(centroid_notes).collect(),
+        }
+    }
+}
+
+fn centroid_notes(array: &Built) -> Vec<String> {
     array
-        .spec
-        .members
+        .members()
         .iter()
         .enumerate()
         .map(|(index, member)| {
-            let (x, y) = array.pattern.centroid(index);
+            let (x, y) = array.pattern().centroid(index);
             let place = if x.abs() < 1e-9 && y.abs() < 1e-9 {
                 "at the centre".to_string()
             } else {
                 format!("({x:.3}, {y:.3}) unit pitches from the centre")
             };
             let plural = if member.units == 1 { "" } else { "s" };
-            format!("{}: {} has {} unit{plural}, centroid {place}", array.spec.cell, member.name, member.units)
+            format!("{}: {} has {} unit{plural}, centroid {place}", array.cell(), member.name, member.units)
         })
         .collect()
 }
@@ -49,15 +93,15 @@ fn command_line(verb: &str, file: &Path) -> String {
     format!("pllgen {verb} {}", file.display())
 }
 
-fn netlist_of(array: &CapArray, out: &Path, command: &str) -> Output {
+fn netlist_of(array: &Built, out: &Path, command: &str) -> Output {
     Output {
-        path: out.join("netlist").join(format!("{}.spice", array.spec.cell)),
-        bytes: array.circuit().to_spice(command).into_bytes(),
+        path: out.join("netlist").join(format!("{}.spice", array.cell())),
+        bytes: array.spice(command).into_bytes(),
     }
 }
 
-fn layout_of(array: &CapArray, tech: &Tech, out: &Path, command: &str) -> Result<Vec<Output>> {
-    let cell = array.layout(tech)?;
+fn layout_of(array: &Built, tech: &Tech, out: &Path, command: &str) -> Result<Vec<Output>> {
+    let cell = array.drawing(tech)?;
     Ok(vec![
         Output {
             path: out.join("gds").join(format!("{}.gds", cell.name)),
@@ -70,8 +114,22 @@ fn layout_of(array: &CapArray, tech: &Tech, out: &Path, command: &str) -> Result
     ])
 }
 
-fn plan(spec: &ArraySpec, tech: &Tech, source: &Path, table: &str) -> Result<CapArray> {
-    CapArray::plan(spec, tech, source, table)
+fn plan(spec: &ArrayKind, tech: &Tech, source: &Path, table: &str) -> Result<Built> {
+    match spec {
+        ArrayKind::Caps(spec) => Ok(Built::Caps(CapArray::plan(spec, tech, source, table)?)),
+        ArrayKind::Mirror(spec) => Ok(Built::Mirror(MirrorArray::plan(spec, tech, source, table)?)),
+    }
+}
+
+/// Every array of the design, in the order of its file.
+fn arrays_of(design: &Design) -> Result<Vec<Built>> {
+    let mut arrays = vec![plan(&ArrayKind::Caps(design.cap_array.clone()), &design.tech, &design.path, "cap_array")?];
+    for (table, spec) in [("nmos_mirror", &design.nmos_mirror), ("pmos_mirror", &design.pmos_mirror)] {
+        if let Some(spec) = spec {
+            arrays.push(plan(&ArrayKind::Mirror(spec.clone()), &design.tech, &design.path, table)?);
+        }
+    }
+    Ok(arrays)
 }
 
 // -----------------------------------------------------------------------------
@@ -81,19 +139,22 @@ fn plan(spec: &ArraySpec, tech: &Tech, source: &Path, table: &str) -> Result<Cap
 pub fn netlist(design_path: &Path, out: &Path) -> Result<Report> {
     let design = Design::load(design_path)?;
     let command = command_line("netlist", design_path);
-    let array = plan(&design.cap_array, &design.tech, design_path, "cap_array")?;
-    let outputs = vec![netlist_of(&array, out, &command)];
+    let arrays = arrays_of(&design)?;
+    let outputs: Vec<Output> = arrays.iter().map(|array| netlist_of(array, out, &command)).collect();
     write_all(&outputs)?;
-    Ok(Report::new(outputs, &[&array]))
+    Ok(Report::new(outputs, &arrays))
 }
 
 pub fn layout(design_path: &Path, out: &Path) -> Result<Report> {
     let design = Design::load(design_path)?;
     let command = command_line("layout", design_path);
-    let array = plan(&design.cap_array, &design.tech, design_path, "cap_array")?;
-    let outputs = layout_of(&array, &design.tech, out, &command)?;
+    let arrays = arrays_of(&design)?;
+    let mut outputs = Vec::new();
+    for array in &arrays {
+        outputs.extend(layout_of(array, &design.tech, out, &command)?);
+    }
     write_all(&outputs)?;
-    Ok(Report::new(outputs, &[&array]))
+    Ok(Report::new(outputs, &arrays))
 }
 
 pub fn array(spec_path: &Path, out: &Path) -> Result<Report> {
@@ -103,5 +164,5 @@ pub fn array(spec_path: &Path, out: &Path) -> Result<Report> {
     let mut outputs = vec![netlist_of(&array, out, &command)];
     outputs.extend(layout_of(&array, &standalone.tech, out, &command)?);
     write_all(&outputs)?;
-    Ok(Report::new(outputs, &[&array]))
+    Ok(Report::new(outputs, &[array]))
 }

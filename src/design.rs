@@ -7,6 +7,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use crate::array::Member;
+use crate::layout::mos::{MosSize, Polarity};
 use crate::error::{Error, Result};
 use crate::tech::Tech;
 use crate::units::parse_nm;
@@ -20,6 +21,8 @@ use crate::units::parse_nm;
 struct DesignFile {
     design: DesignHeader,
     cap_array: RawArray,
+    nmos_mirror: Option<RawArray>,
+    pmos_mirror: Option<RawArray>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -32,28 +35,22 @@ struct DesignHeader {
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct ArrayFile {
-    array: RawStandaloneArray,
+    array: RawArray,
 }
 
-#[derive(Debug, Deserialize)]
-#[serde(deny_unknown_fields)]
-struct RawStandaloneArray {
-    technology: String,
-    cell: String,
-    device: String,
-    unit_width: String,
-    unit_height: String,
-    dummy_rings: u32,
-    members: Vec<RawMember>,
-}
-
+// One table for every array: a cap_cmim unit takes unit_width and
+// unit_height, a MOS unit w, l and ng; technology only stands alone.
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct RawArray {
+    technology: Option<String>,
     cell: String,
     device: String,
-    unit_width: String,
-    unit_height: String,
+    unit_width: Option<String>,
+    unit_height: Option<String>,
+    w: Option<String>,
+    l: Option<String>,
+    ng: Option<u32>,
     dummy_rings: u32,
     members: Vec<RawMember>,
 }
@@ -79,20 +76,42 @@ pub struct ArraySpec {
     pub members: Vec<Member>,
 }
 
+/// A common-centroid array of unit MOS devices, such as a current mirror.
+#[derive(Clone, Debug)]
+pub struct MirrorSpec {
+    pub cell: String,
+    pub device: String,
+    pub polarity: Polarity,
+    pub size: MosSize,
+    pub dummy_rings: usize,
+    pub members: Vec<Member>,
+}
+
+#[derive(Clone, Debug)]
+pub enum ArrayKind {
+    Caps(ArraySpec),
+    Mirror(MirrorSpec),
+}
+
 #[derive(Clone, Debug)]
 pub struct Design {
     pub path: PathBuf,
     pub name: String,
     pub tech: Tech,
     pub cap_array: ArraySpec,
+    pub nmos_mirror: Option<MirrorSpec>,
+    pub pmos_mirror: Option<MirrorSpec>,
 }
 
 #[derive(Clone, Debug)]
 pub struct StandaloneArray {
     pub path: PathBuf,
     pub tech: Tech,
-    pub spec: ArraySpec,
+    pub spec: ArrayKind,
 }
+
+/// Port names that an array keeps for its own nets.
+pub const RESERVED_NETS: [&str; 3] = ["vss", "vdd", "gate"];
 
 /// One line for a TOML error: its line number and message, which names the key.
 pub fn toml_reason(error: &toml::de::Error, text: &str) -> String {
@@ -136,9 +155,30 @@ impl Design {
         }
         let tech = Tech::load(&technology_path(path, &file.design.technology))
             .map_err(|error| Error::at_key(path, "design.technology", error.to_string()))?;
-        let cap_array = validate_array(path, "cap_array", &tech, file.cap_array)?;
+        let cap_array = match validate(path, "cap_array", &tech, file.cap_array, false)? {
+            ArrayKind::Caps(spec) => spec,
+            ArrayKind::Mirror(_) => return Err(Error::at_key(path, "cap_array.device", "the loop filter's array holds capacitors")),
+        };
+        let mut mirrors = Vec::new();
+        for (table, raw, polarity) in
+            [("nmos_mirror", file.nmos_mirror, Polarity::N), ("pmos_mirror", file.pmos_mirror, Polarity::P)]
+        {
+            let Some(raw) = raw else {
+                mirrors.push(None);
+                continue;
+            };
+            match validate(path, table, &tech, raw, false)? {
+                ArrayKind::Mirror(spec) if spec.polarity == polarity => mirrors.push(Some(spec)),
+                _ => {
+                    let kind = if polarity == Polarity::N { "NMOS" } else { "PMOS" };
+                    return Err(Error::at_key(path, format!("{table}.device"), format!("this array must be of the {kind} device")));
+                }
+            }
+        }
+        let pmos_mirror = mirrors.pop().flatten();
+        let nmos_mirror = mirrors.pop().flatten();
 
-        Ok(Design { path: path.to_path_buf(), name: file.design.name, tech, cap_array })
+        Ok(Design { path: path.to_path_buf(), name: file.design.name, tech, cap_array, nmos_mirror, pmos_mirror })
     }
 }
 
@@ -149,40 +189,83 @@ impl StandaloneArray {
             toml::from_str(&text).map_err(|error| Error::in_file(path, toml_reason(&error, &text)))?;
         let raw = file.array;
 
-        let tech = Tech::load(&technology_path(path, &raw.technology))
+        let named = raw.technology.clone().ok_or_else(|| Error::at_key(path, "array.technology", "missing value"))?;
+        let tech = Tech::load(&technology_path(path, &named))
             .map_err(|error| Error::at_key(path, "array.technology", error.to_string()))?;
-        let array = RawArray {
-            cell: raw.cell,
-            device: raw.device,
-            unit_width: raw.unit_width,
-            unit_height: raw.unit_height,
-            dummy_rings: raw.dummy_rings,
-            members: raw.members,
-        };
-        let spec = validate_array(path, "array", &tech, array)?;
+        let spec = validate(path, "array", &tech, raw, true)?;
 
         Ok(StandaloneArray { path: path.to_path_buf(), tech, spec })
     }
 }
 
-fn validate_array(path: &Path, table: &str, tech: &Tech, raw: RawArray) -> Result<ArraySpec> {
+/// Checks an array table; which unit it draws follows from its device.
+fn validate(path: &Path, table: &str, tech: &Tech, raw: RawArray, standalone: bool) -> Result<ArrayKind> {
     let key = |name: &str| format!("{table}.{name}");
 
+    if !standalone && raw.technology.is_some() {
+        return Err(Error::at_key(path, key("technology"), "the technology is named once, in [design]"));
+    }
     if !valid_name(&raw.cell) {
         return Err(Error::at_key(path, key("cell"), "names are lower case letters, digits and _"));
     }
-    if raw.device != tech.mim.model {
+    let mos = tech.mos.as_ref();
+    let polarity = match mos {
+        Some(models) if raw.device == models.nmos => Some(Polarity::N),
+        Some(models) if raw.device == models.pmos => Some(Polarity::P),
+        _ => None,
+    };
+    let known = match mos {
+        Some(models) => format!("{}, {} or {}", tech.mim.model, models.nmos, models.pmos),
+        None => tech.mim.model.clone(),
+    };
+    if raw.device != tech.mim.model && polarity.is_none() {
         return Err(Error::at_key(
             path,
             key("device"),
-            format!("unknown device '{}'; this technology arrays only {}", raw.device, tech.mim.model),
+            format!("unknown device '{}'; this technology arrays only {known}", raw.device),
         ));
     }
 
-    let width = parse_nm(&raw.unit_width, tech.grid())
-        .map_err(|reason| Error::at_key(path, key("unit_width"), reason))?;
-    let height = parse_nm(&raw.unit_height, tech.grid())
-        .map_err(|reason| Error::at_key(path, key("unit_height"), reason))?;
+    // Fields of the other kind of unit
+    let stray: &[(&str, bool)] = if polarity.is_some() {
+        &[("unit_width", raw.unit_width.is_some()), ("unit_height", raw.unit_height.is_some())]
+    } else {
+        &[("w", raw.w.is_some()), ("l", raw.l.is_some()), ("ng", raw.ng.is_some())]
+    };
+    if let Some((field, _)) = stray.iter().find(|(_, present)| *present) {
+        return Err(Error::at_key(path, key(field), format!("a unit of {} takes no {field}", raw.device)));
+    }
+
+    let members = validate_members(path, table, raw.dummy_rings, raw.members)?;
+    let dummy_rings = raw.dummy_rings as usize;
+    let required = |value: Option<String>, field: &str| {
+        value.ok_or_else(|| Error::at_key(path, key(field), "missing value"))
+    };
+    let length = |value: String, field: &str| {
+        parse_nm(&value, tech.grid()).map_err(|reason| Error::at_key(path, key(field), reason))
+    };
+
+    if let Some(polarity) = polarity {
+        let w = length(required(raw.w, "w")?, "w")?;
+        let l = length(required(raw.l, "l")?, "l")?;
+        let ng = raw.ng.ok_or_else(|| Error::at_key(path, key("ng"), "missing value"))?;
+        let size = MosSize { w, l, ng };
+        size.check(tech).map_err(|error| {
+            let field = error.key.clone().unwrap_or_else(|| "w".to_string());
+            Error::at_key(path, key(&field), error.reason)
+        })?;
+        return Ok(ArrayKind::Mirror(MirrorSpec {
+            cell: raw.cell,
+            device: raw.device,
+            polarity,
+            size,
+            dummy_rings,
+            members,
+        }));
+    }
+
+    let width = length(required(raw.unit_width, "unit_width")?, "unit_width")?;
+    let height = length(required(raw.unit_height, "unit_height")?, "unit_height")?;
     let least = tech.rule("mim_width")?;
     for (name, value) in [("unit_width", width), ("unit_height", height)] {
         if value < least {
@@ -205,15 +288,26 @@ fn validate_array(path: &Path, table: &str, tech: &Tech, raw: RawArray) -> Resul
         ));
     }
 
-    if raw.dummy_rings == 0 {
-        return Err(Error::at_key(path, key("dummy_rings"), "at least one ring of dummies is needed"));
+    Ok(ArrayKind::Caps(ArraySpec {
+        cell: raw.cell,
+        device: raw.device,
+        unit_width_nm: width,
+        unit_height_nm: height,
+        dummy_rings,
+        members,
+    }))
+}
+
+fn validate_members(path: &Path, table: &str, dummy_rings: u32, raw: Vec<RawMember>) -> Result<Vec<Member>> {
+    if dummy_rings == 0 {
+        return Err(Error::at_key(path, format!("{table}.dummy_rings"), "at least one ring of dummies is needed"));
     }
-    if raw.members.is_empty() {
-        return Err(Error::at_key(path, key("members"), "no members are listed"));
+    if raw.is_empty() {
+        return Err(Error::at_key(path, format!("{table}.members"), "no members are listed"));
     }
     let mut members = Vec::new();
-    for (index, member) in raw.members.into_iter().enumerate() {
-        if !valid_name(&member.name) || member.name == "vss" {
+    for (index, member) in raw.into_iter().enumerate() {
+        if !valid_name(&member.name) || RESERVED_NETS.contains(&member.name.as_str()) {
             return Err(Error::at_key(
                 path,
                 format!("{table}.members[{index}].name"),
@@ -222,13 +316,5 @@ fn validate_array(path: &Path, table: &str, tech: &Tech, raw: RawArray) -> Resul
         }
         members.push(Member { name: member.name, units: member.units });
     }
-
-    Ok(ArraySpec {
-        cell: raw.cell,
-        device: raw.device,
-        unit_width_nm: width,
-        unit_height_nm: height,
-        dummy_rings: raw.dummy_rings as usize,
-        members,
-    })
+    Ok(members)
 }

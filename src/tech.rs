@@ -19,7 +19,11 @@ struct TechFile {
     process: Process,
     layers: BTreeMap<String, Layer>,
     rules: BTreeMap<String, Rule>,
+    #[serde(default)]
+    areas: BTreeMap<String, AreaRule>,
     mim: MimDevice,
+    #[serde(default)]
+    mos: Option<MosModels>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -50,6 +54,22 @@ pub struct Rule {
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
+pub struct AreaRule {
+    pub nm2: i64,
+    pub rule: String,
+    pub section: String,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MosModels {
+    pub nmos: String,
+    pub pmos: String,
+    pub source: String,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct MimDevice {
     pub model: String,
     pub area_af_per_um2: f64,
@@ -68,8 +88,10 @@ pub struct Tech {
     pub path: PathBuf,
     pub process: Process,
     pub mim: MimDevice,
+    pub mos: Option<MosModels>,
     layers: BTreeMap<String, Layer>,
     rules: BTreeMap<String, Rule>,
+    areas: BTreeMap<String, AreaRule>,
 }
 
 impl Tech {
@@ -99,6 +121,11 @@ impl Tech {
                 ));
             }
         }
+        for (name, area) in &file.areas {
+            if area.nm2 <= 0 {
+                return Err(Error::at_key(path, format!("areas.{name}.nm2"), "an area must be positive"));
+            }
+        }
         for (name, layer) in &file.layers {
             if layer.gds.iter().any(|number| *number < 0) {
                 return Err(Error::at_key(path, format!("layers.{name}.gds"), "negative layer number"));
@@ -116,8 +143,10 @@ impl Tech {
             path: path.to_path_buf(),
             process: file.process,
             mim: file.mim,
+            mos: file.mos,
             layers: file.layers,
             rules: file.rules,
+            areas: file.areas,
         })
     }
 
@@ -147,6 +176,27 @@ impl Tech {
             .get(name)
             .map(|rule| rule.nm)
             .ok_or_else(|| Error::at_key(&self.path, format!("rules.{name}"), "rule is missing"))
+    }
+
+    /// The rule's name in the rules document, such as "Gat.a1".
+    pub fn rule_name(&self, name: &str) -> Result<&str> {
+        self.rules
+            .get(name)
+            .map(|rule| rule.rule.as_str())
+            .ok_or_else(|| Error::at_key(&self.path, format!("rules.{name}"), "rule is missing"))
+    }
+
+    pub fn area(&self, name: &str) -> Result<i64> {
+        self.areas
+            .get(name)
+            .map(|area| area.nm2)
+            .ok_or_else(|| Error::at_key(&self.path, format!("areas.{name}"), "area rule is missing"))
+    }
+
+    pub fn mos_models(&self) -> Result<&MosModels> {
+        self.mos
+            .as_ref()
+            .ok_or_else(|| Error::at_key(&self.path, "mos", "the technology names no MOS devices"))
     }
 
     /// Rounds up to the manufacturing grid.

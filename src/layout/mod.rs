@@ -11,6 +11,8 @@ use lef21::{
 
 use crate::error::{Error, Result};
 
+pub mod mos;
+
 // -----------------------------------------------------------------------------
 // Geometry
 // -----------------------------------------------------------------------------
@@ -76,6 +78,7 @@ pub struct Label {
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum PinUse {
     Signal,
+    Power,
     Ground,
 }
 
@@ -243,11 +246,17 @@ pub fn to_lef(cell: &Cell, command: &str) -> Result<String> {
             return Err(Error::new(format!("port {port} of cell {} has no pin shape", cell.name)));
         }
         let pairs: Vec<(&String, &Rect)> = shapes.iter().map(|pin| (&pin.lef_layer, &pin.rect)).collect();
-        let ground = shapes.iter().any(|pin| pin.pin_use == PinUse::Ground);
+        let pin_use = if shapes.iter().any(|pin| pin.pin_use == PinUse::Ground) {
+            LefPinUse::Ground
+        } else if shapes.iter().any(|pin| pin.pin_use == PinUse::Power) {
+            LefPinUse::Power
+        } else {
+            LefPinUse::Signal
+        };
         block.pins.push(LefPin {
             name: port.clone(),
             direction: Some(LefPinDirection::Inout),
-            use_: Some(if ground { LefPinUse::Ground } else { LefPinUse::Signal }),
+            use_: Some(pin_use),
             ports: vec![LefPort { class: None, layers: layer_geometries(&pairs) }],
             ..Default::default()
         });

@@ -15,9 +15,10 @@ through gds21 and LEF through lef21. Process data lives in technology files
 under tech/, and the design in designs/lo_pll.toml.
 
 At present pllgen has its foundation and draws the loop filter's cap array
-(cell cap_array). Every other cell, bench, command and fault is listed as an
-open item in signoff/pending, and so is every specification row that is not
-met yet.
+(cell cap_array) and the charge pump's two current-mirror arrays (cells
+nmos_mirror_array and pmos_mirror_array). Every other cell, bench, command and
+fault is listed as an open item in signoff/pending, and so is every
+specification row that is not met yet.
 
 ## 2. Commands
 
@@ -37,9 +38,9 @@ pitches from the array centre.
 
 | Command | Output |
 |---|---|
-| `pllgen netlist designs/lo_pll.toml` | build/netlist/cap_array.spice |
-| `pllgen layout designs/lo_pll.toml` | build/gds/cap_array.gds and build/lef/cap_array.lef |
-| `pllgen array SPEC` | a standalone array with its SPICE, GDS and LEF (see tests/cases/array_three_members.toml) |
+| `pllgen netlist designs/lo_pll.toml` | build/netlist/CELL.spice for cap_array, nmos_mirror_array and pmos_mirror_array |
+| `pllgen layout designs/lo_pll.toml` | build/gds/CELL.gds and build/lef/CELL.lef for the same cells |
+| `pllgen array SPEC` | a standalone array of caps or MOS units with its SPICE, GDS and LEF (see tests/cases/array_three_members.toml and tests/cases/mirror_unequal.toml) |
 
 Every command takes `--out DIR` in place of build/.
 
@@ -53,6 +54,7 @@ The project needs the tools below on PATH.
 | cargo and rustc 1.95 | pllgen |
 | IHP SG13G2 kit under $PDK_ROOT | layers, rules and models |
 | Magic, netgen, KLayout, ngspice | called by `signoff` |
+| python3 (3.11 or later) | the mirror bench's driver, benches/mirror.py |
 
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which is the state of
@@ -128,7 +130,97 @@ The counts 23, 39 and 34, and 1 and 11, come from a random draw of array
 specifications that the first pattern refused. Their unit sizes and ring counts
 were chosen for these cases.
 
-## 5. Sign-off state
+## 5. Mirror arrays
+
+The charge pump's NMOS sink and PMOS source are common-centroid arrays of unit
+devices that pllgen draws itself. A unit has upright fingers of Activ and
+GatPoly with source and drain columns alternating from a source at the left.
+Every finger meets one GatPoly strap above the Activ, whose contacts land on a
+Metal1 pad. Each array keeps one ring of dummies (a dummy at each row end and a
+dummy row above and below), with gate, drain and source on the rail. Every row
+holds the same Metal2 tracks: the rail and one drain track for each member over
+the Activ, and the gate track over the pads. Each unit reaches its tracks
+through Via1 on its own Metal1 stripes, so every member sees the same wiring.
+The tracks end on Metal1 buses at both sides of the array, and the rail's
+tracks on the tie ring. The NMOS array lies in a ptap ring, which is vss. The
+PMOS array lies in an NWell with an ntap ring, which is vdd, inside a ptap ring
+on vss.
+
+The arrays have the ports below, in the order of their netlists.
+
+| Port | nmos_mirror_array | pmos_mirror_array |
+|---|---|---|
+| gate | common gate | common gate |
+| one port for each member | drain of reference, replica and output | drain of replica and output |
+| vss | sources, substrate and dummies | substrate ring |
+| vdd | | sources, NWell and dummies |
+
+The unit sizes and counts in designs/lo_pll.toml are listed below.
+
+| Array | Unit (w, l, ng) | Units a member | Grid with dummies | Area |
+|---|---|---|---|---|
+| nmos_mirror_array | 8 um, 6 um, 2 | 4 | 5 x 6 | 2,041 um2 |
+| pmos_mirror_array | 8 um, 2 um, 2 | 4 | 4 x 6 | 771 um2 |
+
+The 5% of cp_mismatch is shared in root-sum-square between the NMOS mirror
+(2%), the PMOS mirror (2%) and the error amplifier's offset with the switches
+(4.1%). Each mirror is held to its 2% by a goal in signoff/lo_pll.toml on the
+mirror bench, benches/mirror.sp, which benches/mirror.py runs on the extracted
+array at each corner. The first member is diode-connected and fed 5 uA a unit,
+and every other member's drain is held at the gate's voltage, so that the
+ratio shows matching alone. The driver runs the deck once with the corner's
+models and once for each of 30 fixed seeds (1 to 30) with the corner's mismatch
+section of the kit's MOS library. It prints each member's current, its ratio
+error against its unit count, gm / Id of the input, and the largest |mean| +
+3 sigma of the ratio error over the members.
+
+The table below comes from `signoff run signoff/lo_pll.toml` on 2026-12-20
+(mirror_nmos and mirror_pmos, 30 seeds at each corner).
+
+| Corner | NMOS sigma | NMOS mean + 3 sigma | PMOS sigma | PMOS mean + 3 sigma |
+|---|---|---|---|---|
+| tt | 0.40% | 1.31% | 0.49% | 1.52% |
+| ss_hot | 0.34% | 1.11% | 0.43% | 1.35% |
+| ff_cold | 0.49% | 1.61% | 0.56% | 1.75% |
+| sf | 0.40% | 1.30% | 0.49% | 1.52% |
+| fs | 0.40% | 1.31% | 0.48% | 1.51% |
+
+ff_cold is the worst corner, because gm / Id of the units is highest there
+(15.1 / V for the NMOS against 9.9 / V at ss_hot). A first NMOS unit of 4 um,
+2 um and 2 fingers reached 5.8% at ff_cold. Units of 6 um, 6 um and 2 fingers
+reached 2.10%, and units of 7 um, 7 um and one finger met the goal at 1.61% in
+an array of 51 x 39 um. Units of 8 um, 6 um and one finger were refused by
+LU.b (21.9 um from the ring). The NMOS unit is kept near W / L = 1 because its
+drain must work down to 0.3 V. A probe with the kit's models, outside the
+project, gave a saturation voltage of 0.195 V at ss_hot for W / L = 1.5 at
+5 uA, and a narrower unit raises it.
+
+The arrays take 2,812 um2 together, more than the 1,500 um2 that the area
+budget of the architecture gives the whole charge pump.
+
+`cargo test --test mirror_bench -- --nocapture` compares the bench at tt with
+two hand calculations. Each output carries 20.000 uA against 20 uA from the
+unit counts. Pelgrom's law with the kit's constants (3.9 and 2.2 mV um for the
+threshold, 0.5% and 0.33% um for the mobility, NMOS and PMOS) and the bench's
+gm / Id gives the ratio's sigma below.
+
+| Member | Pelgrom | 30 seeds |
+|---|---|---|
+| NMOS replica | 0.480% | 0.399% |
+| NMOS output | 0.480% | 0.338% |
+| PMOS output | 0.411% | 0.485% |
+
+The tests in tests/mirror_arrays.rs read the GDS back. Each device has the
+requested w, l and finger count. Each unit's net is followed from its Via1
+along its track to a labelled bus, and every member's count and centroid are
+checked, for unequal members in both orders and for odd PMOS members. Every
+unit on the array's edge is a dummy whose gate misses the gate track. A finger
+of 300 nm (the least that holds a contact, Cnt.a and Cnt.c) and a gate of
+130 nm (Gat.a1) are drawn, and 295 nm and 125 nm are refused with the rule
+named. An array whose centre lies 20,050 nm from its tie ring is refused with
+LU.b, and the next finger size down is drawn.
+
+## 6. Sign-off state
 
 `bash .ci/run` on a clean clone of commit 08f97f0, with shared/ beside it, an
 empty HOME and 8 cores, took 45 s of wall time on 2026-12-19. It ran 80 tests,
@@ -136,7 +228,7 @@ all passing, and ended in SIGNOFF OPEN. cap_array passes drc, lvs, pex, lef and
 rebuilt, and the copied limits pass lock. Every specification row is open in
 signoff/pending, because no bench exists yet.
 
-## 6. Repository
+## 7. Repository
 
 The repository is laid out as follows.
 
@@ -145,8 +237,10 @@ The repository is laid out as follows.
 | Cargo.toml, src/ | pllgen |
 | tech/ | technology files, each rule with its section of the SG13G2 Layout Rules |
 | designs/ | the design file |
+| benches/ | ngspice decks and their drivers |
 | netlist/, lef/ | generated views, committed and compared with fresh builds by [[rebuilt]] |
 | signoff/ | lo_pll.toml, the copied limits, and the pending list |
 | tests/cases/ | test inputs written for the project |
+| tests/python/ | unit tests of the bench drivers, run by tests/bench_scripts.rs |
 | doc/ | design_review.rst, the findings of the design review and their status |
 | .ci/run | CI |
