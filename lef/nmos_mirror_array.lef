@@ -3,14 +3,14 @@ VERSION 5.8 ;
 MACRO nmos_mirror_array ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 83.46 BY 24.455 ;
+    SIZE 107.58 BY 24.455 ;
     PIN gate 
         DIRECTION INOUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.68 1.9 1.89 23.945 ; 
-                RECT 81.57 1.9 81.78 23.945 ; 
+                RECT 1.74 1.9 1.95 23.945 ; 
+                RECT 105.63 1.9 105.84 23.945 ; 
         END 
     END gate 
     PIN reference 
@@ -18,8 +18,8 @@ MACRO nmos_mirror_array ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.29 1.9 1.5 23.945 ; 
-                RECT 81.96 1.9 82.17 23.945 ; 
+                RECT 1.33 1.9 1.54 23.945 ; 
+                RECT 106.04 1.9 106.25 23.945 ; 
         END 
     END reference 
     PIN replica 
@@ -27,8 +27,8 @@ MACRO nmos_mirror_array ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.9 1.9 1.11 23.945 ; 
-                RECT 82.35 1.9 82.56 23.945 ; 
+                RECT 0.92 1.9 1.13 23.945 ; 
+                RECT 106.45 1.9 106.66 23.945 ; 
         END 
     END replica 
     PIN output 
@@ -37,7 +37,7 @@ MACRO nmos_mirror_array ;
         PORT 
             LAYER Metal1 ;
                 RECT 0.51 1.9 0.72 23.945 ; 
-                RECT 82.74 1.9 82.95 23.945 ; 
+                RECT 106.86 1.9 107.07 23.945 ; 
         END 
     END output 
     PIN vss 
@@ -45,17 +45,17 @@ MACRO nmos_mirror_array ;
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.03 0.03 83.43 0.33 ; 
-                RECT 0.03 24.125 83.43 24.425 ; 
+                RECT 0.03 0.03 107.55 0.33 ; 
+                RECT 0.03 24.125 107.55 24.425 ; 
                 RECT 0.03 0.33 0.33 24.125 ; 
-                RECT 83.13 0.33 83.43 24.125 ; 
+                RECT 107.25 0.33 107.55 24.125 ; 
         END 
     END vss 
     OBS 
         LAYER Metal1 ;
-            RECT 2.07 0.83 81.39 23.905 ; 
+            RECT 2.13 0.83 105.45 23.905 ; 
         LAYER Metal2 ;
-            RECT 0.035 1.945 83.425 23.9 ; 
+            RECT 0.035 1.945 107.545 23.9 ; 
     END 
 END nmos_mirror_array 
 END LIBRARY 

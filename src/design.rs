@@ -159,24 +159,8 @@ impl Design {
             ArrayKind::Caps(spec) => spec,
             ArrayKind::Mirror(_) => return Err(Error::at_key(path, "cap_array.device", "the loop filter's array holds capacitors")),
         };
-        let mut mirrors = Vec::new();
-        for (table, raw, polarity) in
-            [("nmos_mirror", file.nmos_mirror, Polarity::N), ("pmos_mirror", file.pmos_mirror, Polarity::P)]
-        {
-            let Some(raw) = raw else {
-                mirrors.push(None);
-                continue;
-            };
-            match validate(path, table, &tech, raw, false)? {
-                ArrayKind::Mirror(spec) if spec.polarity == polarity => mirrors.push(Some(spec)),
-                _ => {
-                    let kind = if polarity == Polarity::N { "NMOS" } else { "PMOS" };
-                    return Err(Error::at_key(path, format!("{table}.device"), format!("this array must be of the {kind} device")));
-                }
-            }
-        }
-        let pmos_mirror = mirrors.pop().flatten();
-        let nmos_mirror = mirrors.pop().flatten();
+        let nmos_mirror = mirror_table(path, "nmos_mirror", &tech, file.nmos_mirror, Polarity::N)?;
+        let pmos_mirror = mirror_table(path, "pmos_mirror", &tech, file.pmos_mirror, Polarity::P)?;
 
         Ok(Design { path: path.to_path_buf(), name: file.design.name, tech, cap_array, nmos_mirror, pmos_mirror })
     }
@@ -195,6 +179,18 @@ impl StandaloneArray {
         let spec = validate(path, "array", &tech, raw, true)?;
 
         Ok(StandaloneArray { path: path.to_path_buf(), tech, spec })
+    }
+}
+
+/// A mirror table of the design, which must name the device of its polarity.
+fn mirror_table(path: &Path, table: &str, tech: &Tech, raw: Option<RawArray>, polarity: Polarity) -> Result<Option<MirrorSpec>> {
+    let Some(raw) = raw else { return Ok(None) };
+    match validate(path, table, tech, raw, false)? {
+        ArrayKind::Mirror(spec) if spec.polarity == polarity => Ok(Some(spec)),
+        _ => {
+            let kind = if polarity == Polarity::N { "NMOS" } else { "PMOS" };
+            Err(Error::at_key(path, format!("{table}.device"), format!("this array must be of the {kind} device")))
+        }
     }
 }
 

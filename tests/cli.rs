@@ -184,3 +184,9 @@ fn unit_one_step_shorter_is_refused() {
     let message = refused("array", "array_unit_height_under.toml", "height_under");
     assert_names(&message, &["array.unit_height", "2935 nm", "2940 nm"]);
 }
+
+#[test]
+fn mirror_of_the_wrong_polarity_is_refused() {
+    let message = refused("netlist", "design_mirror_polarity.toml", "mirror_polarity");
+    assert_names(&message, &["design_mirror_polarity.toml", "nmos_mirror.device", "NMOS"]);
+}

@@ -44,6 +44,7 @@ struct Device {
     fingers: usize,
     nets: BTreeSet<String>,
     gate_via: bool,
+    gate_tied: bool,
 }
 
 struct Drawn {
@@ -150,19 +151,26 @@ fn read(gds: &Path) -> Drawn {
             gate_via = true;
             assert_eq!(net_of(via), "gate");
         }
+
+        // A tied-off gate: Metal1 from the pad down onto a source stripe
+        let gate_tied = metal1
+            .iter()
+            .any(|m| pads.iter().any(|pad| overlaps(m, pad)) && stripes.iter().any(|stripe| overlaps(m, stripe)));
         devices.push(Device {
             activ: *activ,
             lengths: gates.iter().map(|g| g[2] - g[0]).collect(),
             fingers: gates.len(),
             nets,
             gate_via,
+            gate_tied,
         });
     }
     Drawn { devices, labels: labels.into_iter().map(|(text, _, _)| text).collect() }
 }
 
-fn build_case(file: &str, cell: &str) -> Drawn {
-    let out = scratch(cell);
+/// Builds a case in a folder of the calling test's own.
+fn build_case(test: &str, file: &str, cell: &str) -> Drawn {
+    let out = scratch(&format!("{test}_{cell}"));
     pllgen_ok(&["array", case(file).to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
     read(&out.join("gds").join(format!("{cell}.gds")))
 }
@@ -175,10 +183,12 @@ fn members(drawn: &Drawn, rail: &str) -> (BTreeMap<String, Vec<Box4>>, (f64, f64
         let key = match others.as_slice() {
             [] => {
                 assert!(!device.gate_via, "a dummy's gate meets the gate track: {device:?}");
+                assert!(device.gate_tied, "a dummy's gate is not tied to its source: {device:?}");
                 "dummy".to_string()
             }
             [net] => {
                 assert!(device.gate_via, "a member unit's gate is not on the gate track");
+                assert!(!device.gate_tied, "a member unit's gate is tied to its source");
                 assert!(device.nets.contains(rail), "{net}: a unit's sources miss the rail");
                 (*net).clone()
             }
@@ -241,8 +251,9 @@ fn devices_have_the_requested_size() {
         ("mirror_unequal.toml", "unequal", 2_000, 1_000, 2),
         ("mirror_pmos_odd.toml", "pmos_odd", 3_000, 500, 3),
         ("mirror_finger_least.toml", "finger_least", 600, 130, 2),
+        ("mirror_odd_width.toml", "odd_width", 1_500, 135, 1),
     ] {
-        let drawn = build_case(file, cell);
+        let drawn = build_case("size", file, cell);
         assert!(!drawn.devices.is_empty());
         for device in &drawn.devices {
             assert_eq!(device.lengths, BTreeSet::from([l]), "{file}: gate lengths");
@@ -298,8 +309,8 @@ fn forbidden_sizes_are_refused_with_the_rule() {
 
 #[test]
 fn sizes_at_the_limits_are_drawn() {
-    build_case("mirror_finger_least.toml", "finger_least");
-    let drawn = build_case("mirror_tie_reach_inside.toml", "tie_reach_inside");
+    build_case("limits", "mirror_finger_least.toml", "finger_least");
+    let drawn = build_case("limits", "mirror_tie_reach_inside.toml", "tie_reach_inside");
     assert_eq!(drawn.devices.len(), 9);
 }
 
@@ -310,14 +321,14 @@ fn sizes_at_the_limits_are_drawn() {
 #[test]
 fn unequal_members_are_centred_in_either_order() {
     for (file, cell) in [("mirror_unequal.toml", "unequal"), ("mirror_unequal_swapped.toml", "unequal_swapped")] {
-        let drawn = build_case(file, cell);
+        let drawn = build_case("order", file, cell);
         check_members(&drawn, "vss", &[("a", 2), ("b", 6)], true);
     }
 }
 
 #[test]
 fn odd_pmos_members_are_centred() {
-    let drawn = build_case("mirror_pmos_odd.toml", "pmos_odd");
+    let drawn = build_case("odd", "mirror_pmos_odd.toml", "pmos_odd");
     check_members(&drawn, "vdd", &[("a", 1), ("b", 3), ("c", 4)], true);
     assert!(drawn.labels.contains("vss"), "the substrate ring is not labelled");
 }
@@ -347,4 +358,27 @@ fn bad_mirror_requests_are_refused() {
     refused("mirror_zero_units.toml", &["array.members", "a has zero units"]);
     refused("mirror_reserved_name.toml", &["array.members[0].name", "'gate'"]);
     refused("mirror_cap_fields.toml", &["array.unit_width", "sg13_lv_nmos"]);
+}
+
+#[test]
+fn every_shape_lies_on_the_grid() {
+    for (file, cell) in [
+        ("mirror_odd_width.toml", "odd_width"),
+        ("mirror_pmos_odd.toml", "pmos_odd"),
+        ("mirror_finger_least.toml", "finger_least"),
+    ] {
+        let out = scratch(&format!("grid_{cell}"));
+        pllgen_ok(&["array", case(file).to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
+        let library = GdsLibrary::load(out.join("gds").join(format!("{cell}.gds"))).expect("GDS reads back");
+        let mut off = Vec::new();
+        for element in &library.structs[0].elems {
+            let points = match element {
+                GdsElement::GdsBoundary(b) => b.xy.clone(),
+                GdsElement::GdsTextElem(t) => vec![t.xy.clone()],
+                _ => Vec::new(),
+            };
+            off.extend(points.into_iter().filter(|p| p.x % 5 != 0 || p.y % 5 != 0));
+        }
+        assert!(off.is_empty(), "{file}: {} points off the 5 nm grid, such as {:?}", off.len(), off.first());
+    }
 }

@@ -99,6 +99,7 @@ pub struct MosDevice {
     pub strap_contacts_x: Vec<i64>,
     pub strap_contact_y: i64,
     pub pad: Rect,
+    grid: i64,
 }
 
 /// Evenly spaced positions of `size` across `room`, as many as fit, centred.
@@ -162,7 +163,7 @@ impl MosDevice {
         .unwrap_or_default();
         let strap_bottom = tech.snap_up(strap_bottom);
         let strap_height = contact + 2 * poly_enclosure;
-        let centre = width / 2;
+        let centre = (width / 2).div_euclid(grid) * grid;
         let least_strap = contact + 2 * poly_enclosure;
         let strap_x0 = fingers[0].x0.min(centre - least_strap / 2);
         let strap_x1 = fingers[fingers.len() - 1].x1.max(centre + least_strap / 2);
@@ -200,6 +201,7 @@ impl MosDevice {
             strap_contacts_x,
             strap_contact_y,
             pad,
+            grid,
         })
     }
 
@@ -215,6 +217,11 @@ impl MosDevice {
     pub fn stripe(&self, column: usize, bottom: i64, top: i64) -> Rect {
         let x = self.columns[column];
         Rect::new(x - self.stripe_width / 2, bottom, x + self.stripe_width / 2, top)
+    }
+
+    /// Where the gate's via lands, on the grid.
+    pub fn gate_centre_x(&self) -> i64 {
+        (self.activ.width() / 2).div_euclid(self.grid) * self.grid
     }
 
     pub fn gate_centre_y(&self) -> i64 {
@@ -354,7 +361,9 @@ impl TieRing {
             }
         }
         if polarity == Polarity::P {
-            let grow = tech.rule("psd_enclose_pwell")?;
+            let least = (tech.rule("psd_width")? - self.width + 1) / 2;
+            let over_contact = tech.rule("psd_overlap_cont")? - enclosure;
+            let grow = tech.snap_up(tech.rule("psd_enclose_pwell")?.max(least).max(over_contact));
             for side in self.sides() {
                 cell.rect(tech.gds("psd")?, side.grow(grow));
             }

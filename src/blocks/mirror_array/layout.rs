@@ -105,9 +105,10 @@ impl MirrorArray {
         let highest_via = last_y + gate_track_y + track_width - inset;
         let bus_y0 = lowest_via - via_endcap;
         let bus_y1 = highest_via + via_endcap;
+        let bus_pitch = (bus_width + metal1_space).max(via + tech.rule("via1_space")?);
         let mut buses = Vec::new();
         for (index, net) in nets.iter().enumerate() {
-            let offset = stripe_inset - metal1_space - index as i64 * (bus_width + metal1_space);
+            let offset = stripe_inset - metal1_space - index as i64 * bus_pitch;
             let left = Rect::new(offset - bus_width, bus_y0, offset, bus_y1);
             let right_x = activ_box.x1 - offset;
             let right = Rect::new(right_x, bus_y0, right_x + bus_width, bus_y1);
@@ -116,7 +117,10 @@ impl MirrorArray {
 
         // Tie ring of the rail around everything
         let activ_clearance = match self.spec.polarity {
-            Polarity::N => tech.rule("psd_space_ngate")? + tech.rule("psd_enclose_pwell")?,
+            Polarity::N => {
+                let implant = tech.rule("psd_space_ngate")?.max(tech.rule("psd_space_nactiv")?);
+                implant + tech.rule("psd_enclose_pwell")?
+            }
             Polarity::P => tech.rule("psd_enclose_pgate")? + tech.rule("psd_space_nactiv_nw")?,
         }
         .max(tech.rule("activ_space")?);
@@ -144,6 +148,7 @@ impl MirrorArray {
             Polarity::N => (None, None),
             Polarity::P => {
                 let well = ring.outer.grow(tech.rule("nwell_enclose_ntap")?);
+                let well = well.union(&activ_box.grow(tech.rule("nwell_enclose_pactiv")?));
                 let substrate = TieRing::around(tech, well.grow(tech.rule("nwell_space_ptap")?))?;
                 (Some(well), Some(substrate))
             }
@@ -200,7 +205,6 @@ impl MirrorArray {
         let via = tech.rule("via1_size")?;
         let (x0, x1) = geometry.track_x;
         let width = geometry.track_width;
-        let member_count = self.spec.members.len();
 
         // Units and their vias
         for unit in &self.units {
@@ -218,7 +222,7 @@ impl MirrorArray {
                 cell.rect(via1, Rect::centred(x, y, via, via));
             }
             if unit.member.is_some() {
-                let x = dx + device.activ.width() / 2;
+                let x = dx + device.gate_centre_x();
                 let y = dy + geometry.gate_track_y + width / 2;
                 cell.rect(via1, Rect::centred(x, y, via, via));
             }
@@ -245,7 +249,6 @@ impl MirrorArray {
                 }
             }
         }
-        debug_assert_eq!(geometry.buses.len(), member_count + 1);
 
         // Rail tracks onto the ring
         let (left_centre, right_centre) = geometry.ring.centre_x();

@@ -54,12 +54,10 @@ impl MirrorArray {
         }
 
         let array = MirrorArray { spec: spec.clone(), pattern, units };
-        array.geometry(tech).map_err(|error| match error.file {
-            Some(_) => error,
-            None => {
-                let field = error.key.unwrap_or_else(|| "ng".to_string());
-                Error::at_key(source, format!("{table}.{field}"), error.reason)
-            }
+        array.geometry(tech).map_err(|error| match (&error.file, &error.key) {
+            (Some(_), _) => error,
+            (None, Some(field)) => Error::at_key(source, format!("{table}.{field}"), error.reason),
+            (None, None) => Error::at_key(source, table, error.reason),
         })?;
         Ok(array)
     }

@@ -159,8 +159,8 @@ The unit sizes and counts in designs/lo_pll.toml are listed below.
 
 | Array | Unit (w, l, ng) | Units a member | Grid with dummies | Area |
 |---|---|---|---|---|
-| nmos_mirror_array | 8 um, 6 um, 2 | 4 | 5 x 6 | 2,041 um2 |
-| pmos_mirror_array | 8 um, 2 um, 2 | 4 | 4 x 6 | 771 um2 |
+| nmos_mirror_array | 8 um, 8 um, 2 | 4 | 5 x 6 | 2,631 um2 |
+| pmos_mirror_array | 8 um, 2 um, 2 | 4 | 4 x 6 | 773 um2 |
 
 The 5% of cp_mismatch is shared in root-sum-square between the NMOS mirror
 (2%), the PMOS mirror (2%) and the error amplifier's offset with the switches
@@ -174,28 +174,37 @@ section of the kit's MOS library. It prints each member's current, its ratio
 error against its unit count, gm / Id of the input, and the largest |mean| +
 3 sigma of the ratio error over the members.
 
+The arrays are sized by the sigma that Pelgrom's law expects, and not by one
+draw of 30 seeds. The sigma of 30 samples moves by about 13% (one standard
+deviation) from draw to draw. A change of bus pitch alone, which left every
+device as it was, moved one NMOS figure from 1.61% to 1.89%. With gm / Id at
+ff_cold (13.6 / V for the NMOS, 12.2 / V for the PMOS) Pelgrom's law expects a
+sigma of 0.47% for the NMOS and 0.48% for the PMOS, or 1.41% and 1.43% for
+3 sigma.
+
 The table below comes from `signoff run signoff/lo_pll.toml` on 2026-12-20
-(mirror_nmos and mirror_pmos, 30 seeds at each corner).
+(mirror_nmos and mirror_pmos, 30 seeds at each corner, worst member).
 
 | Corner | NMOS sigma | NMOS mean + 3 sigma | PMOS sigma | PMOS mean + 3 sigma |
 |---|---|---|---|---|
-| tt | 0.40% | 1.31% | 0.49% | 1.52% |
-| ss_hot | 0.34% | 1.11% | 0.43% | 1.35% |
-| ff_cold | 0.49% | 1.61% | 0.56% | 1.75% |
-| sf | 0.40% | 1.30% | 0.49% | 1.52% |
-| fs | 0.40% | 1.31% | 0.48% | 1.51% |
+| tt | 0.41% | 1.31% | 0.42% | 1.37% |
+| ss_hot | 0.34% | 1.08% | 0.37% | 1.22% |
+| ff_cold | 0.52% | 1.67% | 0.48% | 1.59% |
+| sf | 0.41% | 1.30% | 0.42% | 1.38% |
+| fs | 0.41% | 1.32% | 0.42% | 1.37% |
 
 ff_cold is the worst corner, because gm / Id of the units is highest there
-(15.1 / V for the NMOS against 9.9 / V at ss_hot). A first NMOS unit of 4 um,
-2 um and 2 fingers reached 5.8% at ff_cold. Units of 6 um, 6 um and 2 fingers
-reached 2.10%, and units of 7 um, 7 um and one finger met the goal at 1.61% in
-an array of 51 x 39 um. Units of 8 um, 6 um and one finger were refused by
-LU.b (21.9 um from the ring). The NMOS unit is kept near W / L = 1 because its
-drain must work down to 0.3 V. A probe with the kit's models, outside the
-project, gave a saturation voltage of 0.195 V at ss_hot for W / L = 1.5 at
-5 uA, and a narrower unit raises it.
+(13.6 / V for the NMOS against 8.9 / V at ss_hot). Smaller NMOS units were
+run first, on the same bench and seeds. Units of 4 um, 2 um and 2 fingers
+reached 5.8% at ff_cold, and units of 6 um, 6 um and 2 fingers 2.10%. Units of
+8 um, 6 um and 2 fingers gave the 1.61% and 1.89% above, against 1.81% that
+Pelgrom's law expects. Units of 8 um, 6 um and one finger were refused by LU.b
+(21.9 um from the ring). The NMOS unit is kept at W / L = 1 because its drain
+must work down to 0.3 V. A probe with the kit's models, outside the project,
+gave a saturation voltage of 0.195 V at ss_hot for W / L = 1.5 at 5 uA, and a
+narrower unit raises it.
 
-The arrays take 2,812 um2 together, more than the 1,500 um2 that the area
+The arrays take 3,404 um2 together, more than the 1,500 um2 that the area
 budget of the architecture gives the whole charge pump.
 
 `cargo test --test mirror_bench -- --nocapture` compares the bench at tt with
@@ -206,19 +215,26 @@ gm / Id gives the ratio's sigma below.
 
 | Member | Pelgrom | 30 seeds |
 |---|---|---|
-| NMOS replica | 0.480% | 0.399% |
-| NMOS output | 0.480% | 0.338% |
-| PMOS output | 0.411% | 0.485% |
+| NMOS replica | 0.372% | 0.409% |
+| NMOS output | 0.372% | 0.406% |
+| PMOS output | 0.411% | 0.417% |
 
 The tests in tests/mirror_arrays.rs read the GDS back. Each device has the
 requested w, l and finger count. Each unit's net is followed from its Via1
 along its track to a labelled bus, and every member's count and centroid are
 checked, for unequal members in both orders and for odd PMOS members. Every
-unit on the array's edge is a dummy whose gate misses the gate track. A finger
+unit on the array's edge is a dummy whose gate misses the gate track and is
+tied to its source, and every shape lies on the 5 nm grid. A finger
 of 300 nm (the least that holds a contact, Cnt.a and Cnt.c) and a gate of
 130 nm (Gat.a1) are drawn, and 295 nm and 125 nm are refused with the rule
 named. An array whose centre lies 20,050 nm from its tie ring is refused with
-LU.b, and the next finger size down is drawn.
+LU.b, and the next finger size down is drawn. Five of these cases
+(mirror_odd_width, mirror_pmos_odd, mirror_finger_least,
+mirror_tie_reach_inside and mirror_unequal) were run once through `signoff run
+--only drc,lvs,pex,lef` in a scratch copy of the project that listed them as
+its cells, on 2026-12-20, and all five passed. CI signs off only the design's
+two arrays. Section 7.2 of the SG13G2 Layout Rules says that the latch-up
+rules are not checked by default, so pllgen checks LU.b itself.
 
 ## 6. Sign-off state
 
