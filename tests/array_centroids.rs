@@ -7,8 +7,8 @@ mod common;
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use common::{case, files_under, pllgen, root, scratch, shapes_on};
-use gds21::{GdsElement, GdsLibrary};
+use common::{case, files_under, labels_on, pllgen, root, scratch, shapes_on};
+use gds21::GdsLibrary;
 
 type Box4 = [i64; 4];
 
@@ -47,16 +47,7 @@ fn read_units(gds: &Path) -> Drawn {
     let vias = shapes_on(&library, &cell, TOPVIA2);
     let straps = shapes_on(&library, &cell, TOPMETAL2);
     let buses = shapes_on(&library, &cell, TOPMETAL1_PIN);
-    let labels: Vec<(String, i64, i64)> = library.structs[0]
-        .elems
-        .iter()
-        .filter_map(|element| match element {
-            GdsElement::GdsTextElem(t) if t.layer == TOPMETAL1_TEXT => {
-                Some((t.string.clone(), i64::from(t.xy.x), i64::from(t.xy.y)))
-            }
-            _ => None,
-        })
-        .collect();
+    let labels = labels_on(&library, TOPMETAL1_TEXT);
 
     let mut units: BTreeMap<String, Vec<Box4>> = BTreeMap::new();
     for mim in &mims {

@@ -7,7 +7,7 @@ mod common;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
-use common::{case, files_under, pllgen, pllgen_ok, root, scratch, shapes_on};
+use common::{case, design_table, files_under, labels_on, pllgen, pllgen_ok, root, scratch, shapes_on, table_members};
 use gds21::{GdsElement, GdsLibrary};
 
 type Box4 = [i64; 4];
@@ -93,16 +93,7 @@ fn read(gds: &Path) -> Drawn {
     let metal1 = shapes_on(&library, &cell, METAL1);
     let tracks = shapes_on(&library, &cell, METAL2);
     let pins = shapes_on(&library, &cell, METAL1_PIN);
-    let labels: Vec<(String, i64, i64)> = library.structs[0]
-        .elems
-        .iter()
-        .filter_map(|element| match element {
-            GdsElement::GdsTextElem(t) if t.layer == METAL1_TEXT => {
-                Some((t.string.clone(), i64::from(t.xy.x), i64::from(t.xy.y)))
-            }
-            _ => None,
-        })
-        .collect();
+    let labels = labels_on(&library, METAL1_TEXT);
     let nets_of_pins = pin_nets(&pins, &labels);
 
     // A via's net: along its track to a via on a labelled pin
@@ -268,9 +259,8 @@ fn devices_have_the_requested_size() {
 fn design_arrays_have_the_design_size() {
     let out = scratch("mirror_design_size");
     pllgen_ok(&["layout", "designs/lo_pll.toml", "--out", out.to_str().unwrap()], &root());
-    let design: toml::Table = std::fs::read_to_string(root().join("designs/lo_pll.toml")).unwrap().parse().unwrap();
     for table in ["nmos_mirror", "pmos_mirror"] {
-        let spec = &design[table];
+        let spec = &design_table(table);
         let cell = spec["cell"].as_str().unwrap();
         let nm = |key: &str| -> i64 {
             let text = spec[key].as_str().unwrap();
@@ -337,15 +327,9 @@ fn odd_pmos_members_are_centred() {
 fn design_mirrors_are_centred() {
     let out = scratch("mirror_design_centroids");
     pllgen_ok(&["layout", "designs/lo_pll.toml", "--out", out.to_str().unwrap()], &root());
-    let design: toml::Table = std::fs::read_to_string(root().join("designs/lo_pll.toml")).unwrap().parse().unwrap();
     for (table, rail) in [("nmos_mirror", "vss"), ("pmos_mirror", "vdd")] {
-        let spec = &design[table];
-        let members: Vec<(String, usize)> = spec["members"]
-            .as_array()
-            .unwrap()
-            .iter()
-            .map(|m| (m["name"].as_str().unwrap().to_string(), m["units"].as_integer().unwrap() as usize))
-            .collect();
+        let spec = &design_table(table);
+        let members = table_members(spec);
         let expected: Vec<(&str, usize)> = members.iter().map(|(n, u)| (n.as_str(), *u)).collect();
         let drawn = read(&out.join("gds").join(format!("{}.gds", spec["cell"].as_str().unwrap())));
         check_members(&drawn, rail, &expected, true);

@@ -9,7 +9,7 @@ mod common;
 use std::collections::BTreeMap;
 use std::process::Command;
 
-use common::{pllgen_ok, root};
+use common::{design_table, pllgen_ok, root, table_members};
 
 // -----------------------------------------------------------------------------
 // Inputs
@@ -51,15 +51,10 @@ struct Mirror {
 }
 
 fn design_mirror(table: &str) -> Mirror {
-    let design: toml::Table = std::fs::read_to_string(root().join("designs/lo_pll.toml")).unwrap().parse().unwrap();
-    let spec = &design[table];
+    let spec = &design_table(table);
     let um = |key: &str| spec[key].as_str().unwrap().trim_end_matches("um").trim().parse::<f64>().unwrap();
-    let members: Vec<(String, f64)> = spec["members"]
-        .as_array()
-        .unwrap()
-        .iter()
-        .map(|m| (m["name"].as_str().unwrap().to_string(), m["units"].as_integer().unwrap() as f64))
-        .collect();
+    let members: Vec<(String, f64)> =
+        table_members(spec).into_iter().map(|(name, units)| (name, units as f64)).collect();
     Mirror { input_units: members[0].1, members: members[1..].to_vec(), gate_area_um2: um("w") * um("l") }
 }
 
@@ -102,7 +97,7 @@ fn check(table: &str, bench: &str, device: &str) {
         let simulated = figures[&format!("{name}_ua")];
         let error = (simulated - hand).abs() / hand;
         println!("{bench} {name}: hand {hand:.3} uA, bench {simulated:.3} uA");
-        assert!(error <= 0.02, "{bench} {name}: {simulated:.3} uA against {hand:.3} uA by hand");
+        assert!(error <= 0.02, "{bench} {name}: {simulated:.3} uA against {hand:.3} uA from the unit counts");
 
         let area = units * mirror.gate_area_um2;
         let pelgrom = 100.0 * ((gm_over_id * vt).powi(2) + beta.powi(2)).sqrt() * (1.0 / area + 1.0 / input_area).sqrt();

@@ -70,3 +70,32 @@ pub fn shapes_on(library: &GdsLibrary, cell: &str, layer: (i16, i16)) -> Vec<[i6
         })
         .collect()
 }
+
+/// Text labels of the first cell on one GDS layer, as (text, x, y).
+pub fn labels_on(library: &GdsLibrary, layer: i16) -> Vec<(String, i64, i64)> {
+    library.structs[0]
+        .elems
+        .iter()
+        .filter_map(|element| match element {
+            GdsElement::GdsTextElem(t) if t.layer == layer => Some((t.string.clone(), i64::from(t.xy.x), i64::from(t.xy.y))),
+            _ => None,
+        })
+        .collect()
+}
+
+/// One table of designs/lo_pll.toml.
+pub fn design_table(table: &str) -> toml::Value {
+    let text = std::fs::read_to_string(root().join("designs/lo_pll.toml")).expect("design file");
+    let design: toml::Table = text.parse().expect("design file parses");
+    design[table].clone()
+}
+
+/// An array table's members as (name, units), in file order.
+pub fn table_members(spec: &toml::Value) -> Vec<(String, usize)> {
+    spec["members"]
+        .as_array()
+        .expect("members")
+        .iter()
+        .map(|m| (m["name"].as_str().unwrap().to_string(), m["units"].as_integer().unwrap() as usize))
+        .collect()
+}
