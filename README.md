@@ -238,11 +238,12 @@ rules are not checked by default, so pllgen checks LU.b itself.
 
 ## 6. Sign-off state
 
-`bash .ci/run` on a clean clone of commit 08f97f0, with shared/ beside it, an
-empty HOME and 8 cores, took 45 s of wall time on 2026-12-19. It ran 80 tests,
-all passing, and ended in SIGNOFF OPEN. cap_array passes drc, lvs, pex, lef and
-rebuilt, and the copied limits pass lock. Every specification row is open in
-signoff/pending, because no bench exists yet.
+`bash .ci/run` on a clean clone of commit f36e666, with shared/ beside it, an
+empty HOME and 8 cores, took 119 s of wall time on 2026-12-20. It ran 94 tests,
+all passing, and ended in SIGNOFF OPEN. cap_array, nmos_mirror_array and
+pmos_mirror_array pass drc, lvs, pex, lef and rebuilt, the two mirror goals
+pass, and the copied limits pass lock. Every row of the specification is open
+in signoff/pending, because the blocks that its benches need are not drawn yet.
 
 ## 7. Repository
 
