@@ -123,10 +123,10 @@ fn plan(spec: &ArrayKind, tech: &Tech, source: &Path, table: &str) -> Result<Bui
 
 /// Every array of the design, in the order of its file.
 fn arrays_of(design: &Design) -> Result<Vec<Built>> {
-    let mut arrays = vec![plan(&ArrayKind::Caps(design.cap_array.clone()), &design.tech, &design.path, "cap_array")?];
+    let mut arrays = vec![Built::Caps(CapArray::plan(&design.cap_array, &design.tech, &design.path, "cap_array")?)];
     for (table, spec) in [("nmos_mirror", &design.nmos_mirror), ("pmos_mirror", &design.pmos_mirror)] {
         if let Some(spec) = spec {
-            arrays.push(plan(&ArrayKind::Mirror(spec.clone()), &design.tech, &design.path, table)?);
+            arrays.push(Built::Mirror(MirrorArray::plan(spec, &design.tech, &design.path, table)?));
         }
     }
     Ok(arrays)

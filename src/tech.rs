@@ -193,12 +193,6 @@ impl Tech {
             .ok_or_else(|| Error::at_key(&self.path, format!("areas.{name}"), "area rule is missing"))
     }
 
-    pub fn mos_models(&self) -> Result<&MosModels> {
-        self.mos
-            .as_ref()
-            .ok_or_else(|| Error::at_key(&self.path, "mos", "the technology names no MOS devices"))
-    }
-
     /// Rounds up to the manufacturing grid.
     pub fn snap_up(&self, nm: i64) -> i64 {
         let grid = self.grid();

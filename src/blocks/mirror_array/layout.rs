@@ -34,6 +34,8 @@ pub struct Geometry {
     pub buses: Vec<(String, Rect, Rect)>,
     pub units_box: Rect,
     pub ring: TieRing,
+    /// The pSD over every unit of a PMOS array, in one piece.
+    pub implant: Option<Rect>,
     pub well: Option<Rect>,
     pub substrate_ring: Option<TieRing>,
 }
@@ -130,9 +132,14 @@ impl MirrorArray {
         for (_, left, right) in &buses {
             inner = inner.union(&left.grow(metal1_space)).union(&right.grow(metal1_space));
         }
-        if self.spec.polarity == Polarity::P {
-            let one = device.implant(tech)?;
-            let implant = Rect::new(one.x0, one.y0, last_x + one.x1, last_y + one.y1);
+        let implant = match self.spec.polarity {
+            Polarity::N => None,
+            Polarity::P => {
+                let one = device.implant(tech)?;
+                Some(Rect::new(one.x0, one.y0, last_x + one.x1, last_y + one.y1))
+            }
+        };
+        if let Some(implant) = implant {
             inner = inner.union(&implant.grow(tech.rule("psd_space_nactiv_nw")?));
         }
         let inner = Rect::new(
@@ -186,6 +193,7 @@ impl MirrorArray {
             buses,
             units_box,
             ring,
+            implant,
             well,
             substrate_ring,
         })
@@ -264,10 +272,8 @@ impl MirrorArray {
             Polarity::N => geometry.ring.draw(tech, &mut cell, Polarity::P)?,
             Polarity::P => {
                 // One implant over all units, so that no notch is left between rows
-                let one = device.implant(tech)?;
-                let last_x = (self.pattern.cols as i64 - 1) * geometry.pitch_x;
-                let last_y = (self.pattern.rows as i64 - 1) * geometry.pitch_y;
-                cell.rect(tech.gds("psd")?, Rect::new(one.x0, one.y0, last_x + one.x1, last_y + one.y1));
+                let implant = geometry.implant.ok_or_else(|| Error::new("a PMOS array needs its implant"))?;
+                cell.rect(tech.gds("psd")?, implant);
                 geometry.ring.draw(tech, &mut cell, Polarity::N)?;
                 let well = geometry.well.ok_or_else(|| Error::new("a PMOS array needs its well"))?;
                 cell.rect(tech.gds("nwell")?, well);

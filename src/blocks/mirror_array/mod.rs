@@ -81,12 +81,6 @@ impl MirrorArray {
         }
         ports
     }
-
-    /// Drawn gate area of one member, in um2.
-    pub fn gate_area_um2(&self, member: usize) -> f64 {
-        let size = self.spec.size;
-        self.pattern.count(member) as f64 * (size.w as f64 * 1e-3) * (size.l as f64 * 1e-3)
-    }
 }
 
 pub use layout::Geometry;
