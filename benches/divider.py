@@ -1,0 +1,415 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# divider.py    divider's top frequency, supply and parked currents
+# ==============================================================================
+# Run by signoff as a command bench on the divider, once for each corner. The
+# modulus comes from the design file. Edges are taken at half of SIGNOFF_VDD,
+# which must be the header's vdd.
+
+import bisect
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from behavioural import FAILURE, rising_edges
+from spice_text import NUMBER, BenchError, fill, subckt_ports
+
+CELL = "divider"
+NETS = {
+    "clk_p": "clk_p", "clk_n": "clk_n", "enable": "enable", "div": "div",
+    "vdd": "vdd_divider", "vss": "0",
+}
+COLUMNS = ["time", "v(clk_p)", "v(div)", "i(vdivider)"]
+
+BOTTOM_GHZ = 2.0
+TOP_GHZ = 12.0
+STEPS = 7                  # bisection steps between the bottom and the top
+INPUT_GHZ = 3.5            # input of the supply run
+
+ENABLE_TIME = 0.5e-9       # s, enable rises
+ENABLE_EDGE = 20e-12       # s
+EDGE_FRACTION = 0.1        # clock edge against the input period
+EDGE_LIMIT = 20e-12        # s, longest clock edge
+STEP_FRACTION = 1 / 40     # largest time step against the input period
+RUN_PERIODS = 6            # output periods simulated after enable
+LATENCY = 1e-9             # s, allowance for the delay from clk_p to div
+
+SKIPPED_EDGES = 1          # output edges after enable before the measured periods
+MEASURED_PERIODS = 4
+CURRENT_SKIPPED = 2        # output edges after enable before the current's window
+CURRENT_PERIODS = 2
+PERIOD_TOLERANCE = 0.01    # relative error of the clock's mean period
+SWING_TOLERANCE = 0.1      # fraction of vdd that the clock may miss at each rail
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def design_modulus(text):
+    """The divider's modulus, [loop] modulus of the design file."""
+    try:
+        design = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"design file: {error}") from error
+    loop = design.get("loop")
+    modulus = loop.get("modulus") if isinstance(loop, dict) else None
+    if isinstance(modulus, bool) or not isinstance(modulus, int) or modulus < 2:
+        raise BenchError(f"design file has no whole [loop] modulus of at least 2: {modulus!r}")
+    return modulus
+
+
+def supply_voltage(environment):
+    text = environment.get("SIGNOFF_VDD", "")
+    if not re.fullmatch(NUMBER, text.strip()) or not 0 < float(text) < 10:
+        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a supply voltage")
+    return float(text)
+
+
+def divider_line(ports):
+    """The divider's instance, its ports mapped by name."""
+    missing = [port for port in NETS if port not in ports]
+    unknown = [port for port in ports if port not in NETS]
+    if missing or unknown or len(ports) != len(NETS):
+        raise BenchError(
+            f"{CELL} has the ports {' '.join(ports)}; missing {' '.join(missing) or 'none'}, "
+            f"unknown or repeated {' '.join(unknown) or 'none'}"
+        )
+    return f"Xdivider {' '.join(NETS[port] for port in ports)} {CELL}"
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def clock_edge(period):
+    return min(period * EDGE_FRACTION, EDGE_LIMIT)
+
+
+def clock_sources(frequency):
+    """Complementary pulses of clk_p's and clk_n's ideal sources."""
+    period = 1 / frequency
+    edge = clock_edge(period)
+    timing = f"0 {edge:.6e} {edge:.6e} {period / 2 - edge:.6e} {period:.6e}"
+    return f"pulse(0 {{vdd}} {timing})", f"pulse({{vdd}} 0 {timing})"
+
+
+def parked_sources(level):
+    if level == "high":
+        return "dc {vdd}", "dc 0"
+    if level == "low":
+        return "dc 0", "dc {vdd}"
+    raise BenchError(f"the clock parks high or low, not {level}")
+
+
+def enable_rising():
+    return f"pwl(0 0 {ENABLE_TIME:.6e} 0 {ENABLE_TIME + ENABLE_EDGE:.6e} {{vdd}})"
+
+
+def stop_time(frequency, modulus):
+    return ENABLE_TIME + RUN_PERIODS * modulus / frequency + LATENCY
+
+
+def transient_lines(frequency, modulus, waves):
+    step = STEP_FRACTION / frequency
+    return "\n".join([
+        f"tran {step:.6e} {stop_time(frequency, modulus):.6e} 0 {step:.6e}",
+        f"wrdata {waves} {' '.join(COLUMNS[1:])}",
+    ])
+
+
+def deck(template, header, netlist, divider, sources, enable, run):
+    values = {
+        "HEADER": str(header),
+        "NETLIST": str(netlist),
+        "SOURCE_P": sources[0],
+        "SOURCE_N": sources[1],
+        "ENABLE": enable,
+        "DIVIDER": divider,
+        "RUN": run,
+    }
+    return fill(template, values)
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def waveforms(text):
+    """Time, v(clk_p), v(div) and i(vdivider) from wrdata's columns."""
+    lines = text.splitlines()
+    if not lines or lines[0].split() != COLUMNS:
+        raise BenchError(f"the waveform file does not start with {' '.join(COLUMNS)}")
+    columns = [[] for _ in COLUMNS]
+    for line_number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(COLUMNS):
+            raise BenchError(f"waveform file line {line_number} is garbled: {line.strip()!r}")
+        if not all(map(math.isfinite, values)):
+            raise BenchError(f"waveform file line {line_number} is not finite")
+        if columns[0] and values[0] < columns[0][-1]:
+            raise BenchError(f"waveform file line {line_number} goes back in time")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise BenchError("the waveform file holds fewer than two points")
+    return columns
+
+
+def check_clock(clock, edges, frequency, vdd):
+    """clk_p must swing from rail to rail at the source's frequency, or the
+    bench itself is broken and no count of the divider means anything."""
+    if min(clock) > SWING_TOLERANCE * vdd or max(clock) < (1 - SWING_TOLERANCE) * vdd:
+        raise BenchError(f"clk_p swings from {min(clock):.3f} V to {max(clock):.3f} V, not rail to rail")
+    if len(edges) < 2:
+        raise BenchError(f"clk_p has {len(edges)} rising edges")
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    if abs(period * frequency - 1) > PERIOD_TOLERANCE:
+        raise BenchError(f"clk_p's period is {period:.4e} s, not {1 / frequency:.4e} s")
+
+
+# ------------------------------------------------------------------------------
+# Division
+# ------------------------------------------------------------------------------
+
+def edges_after_enable(edges):
+    return [edge for edge in edges if edge > ENABLE_TIME]
+
+
+def output_periods(output_edges, skipped=SKIPPED_EDGES, count=MEASURED_PERIODS):
+    """Up to count whole output periods, from the output edge that follows
+    the skipped ones after enable."""
+    after = edges_after_enable(output_edges)[skipped:skipped + count + 1]
+    return list(zip(after, after[1:]))
+
+
+def division_fault(clock_edges, output_edges, modulus):
+    """Why the divider does not divide exactly, or None where it does. Each
+    measured output period must hold exactly modulus rising edges of clk_p,
+    counted from the period's start up to its end. A divider that stalls
+    leaves too few periods, which is a failure to divide and not of the bench."""
+    periods = output_periods(output_edges)
+    for number, (start, end) in enumerate(periods, start=1):
+        count = bisect.bisect_left(clock_edges, end) - bisect.bisect_left(clock_edges, start)
+        if count != modulus:
+            return f"output period {number} holds {count} rising edges of clk_p, not {modulus}"
+    if len(periods) < MEASURED_PERIODS:
+        return f"{len(periods)} whole output periods after enable, not {MEASURED_PERIODS}"
+    return None
+
+
+def output_frequency(output_edges):
+    periods = output_periods(output_edges)
+    if not periods:
+        raise BenchError("no whole output period after enable")
+    return len(periods) / (periods[-1][1] - periods[0][0])
+
+
+def highest_passing(divides, bottom=BOTTOM_GHZ, top=TOP_GHZ, steps=STEPS):
+    """The highest frequency at which divides holds, by bisection with a fixed
+    count of steps. The bottom and the top are tried only when every step
+    went the same way: 0 where the bottom fails too, the top where it passes."""
+    low, high = bottom, top
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if divides(middle):
+            low = middle
+        else:
+            high = middle
+    if low == bottom:
+        return bottom if divides(bottom) else 0.0
+    if high == top and divides(top):
+        return top
+    return low
+
+
+# ------------------------------------------------------------------------------
+# Currents
+# ------------------------------------------------------------------------------
+
+def mean_between(times, values, start, end):
+    """Mean of a piecewise-linear waveform from start to end."""
+    if not times[0] <= start < end <= times[-1]:
+        raise BenchError(f"the window from {start:.4e} s to {end:.4e} s is not inside the run")
+    area = 0.0
+    for index in range(1, len(times)):
+        early, late = times[index - 1], times[index]
+        left, right = max(early, start), min(late, end)
+        if right <= left:
+            continue
+        slope = (values[index] - values[index - 1]) / (late - early)
+        at_left = values[index - 1] + slope * (left - early)
+        at_right = values[index - 1] + slope * (right - early)
+        area += (at_left + at_right) / 2 * (right - left)
+    return area / (end - start)
+
+
+def supply_window(output_edges):
+    """Start and end of the current's window, which opens at the third output
+    edge after enable."""
+    periods = output_periods(output_edges, CURRENT_SKIPPED, CURRENT_PERIODS)
+    if len(periods) < CURRENT_PERIODS:
+        raise BenchError(f"{len(periods)} whole output periods for the supply current, not {CURRENT_PERIODS}")
+    return periods[0][0], periods[-1][1]
+
+
+def supply_current(times, current, output_edges):
+    """Mean current that the divider draws from its supply, in A. vdivider's
+    branch current is negative while it delivers current."""
+    drawn = -mean_between(times, current, *supply_window(output_edges))
+    if drawn <= 0:
+        raise BenchError(f"the divider draws {drawn:.4e} A from its supply")
+    return drawn
+
+
+def parked_figures(high, low):
+    """Magnitudes of the parked currents in uA, and the larger."""
+    figures = {"parked_high_ua": abs(high) * 1e6, "parked_low_ua": abs(low) * 1e6}
+    figures["parked_ua"] = max(figures.values())
+    return figures
+
+
+def printed_current(log):
+    found = re.findall(r"^\s*i\(vdivider\)\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"ngspice printed i(vdivider) {len(found)} times, not once")
+    if not re.fullmatch(NUMBER, found[0]) or not math.isfinite(float(found[0])):
+        raise BenchError(f"ngspice printed i(vdivider) = {found[0]}, not a finite number")
+    return float(found[0])
+
+
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def ngspice(folder, name, text):
+    """Output of one run, which must end without an error."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(
+        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, check=False,
+        env=dict(os.environ, OMP_NUM_THREADS="1"),
+    )
+    log = folder / f"{name}.log"
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0 or FAILURE.search(output):
+        raise BenchError(f"ngspice failed on {name}; see {log}")
+    return output
+
+
+class Bench:
+    def __init__(self, template, header, netlist, divider, folder, modulus, vdd):
+        self.template = template
+        self.header = header
+        self.netlist = netlist
+        self.divider = divider
+        self.folder = folder
+        self.modulus = modulus
+        self.vdd = vdd
+        self.trials = 0
+
+    def transient(self, name, frequency):
+        """Edges of clk_p and div and the waveforms of one run at an input frequency."""
+        waves = self.folder / f"{name}.txt"
+        waves.unlink(missing_ok=True)
+        run = transient_lines(frequency, self.modulus, waves.name)
+        text = deck(self.template, self.header, self.netlist, self.divider,
+                    clock_sources(frequency), enable_rising(), run)
+        ngspice(self.folder, name, text)
+        stop = stop_time(frequency, self.modulus)
+        try:
+            if not waves.is_file():
+                raise BenchError("ngspice wrote no waveforms")
+            times, clock, output, current = waveforms(waves.read_text())
+            if times[-1] < stop * (1 - 1e-6):
+                raise BenchError(f"the run stopped at {times[-1]:.6e} s, before {stop:.6e} s")
+            clock_edges = rising_edges(times, clock, self.vdd / 2)
+            check_clock(clock, clock_edges, frequency, self.vdd)
+        except BenchError as error:
+            raise BenchError(f"{name}: {error}; see {self.folder / (name + '.log')}") from error
+        return waves, times, clock_edges, rising_edges(times, output, self.vdd / 2), current
+
+    def divides(self, ghz):
+        """One trial of the search. Its waveforms are kept where it fails."""
+        self.trials += 1
+        name = f"trial{self.trials}_{ghz:g}ghz"
+        waves, _, clock_edges, output_edges, _ = self.transient(name, ghz * 1e9)
+        fault = division_fault(clock_edges, output_edges, self.modulus)
+        if fault:
+            print(f"divider.py: {name}: does not divide: {fault}", file=sys.stderr)
+            return False
+        waves.unlink()
+        print(f"divider.py: {name}: divides by {self.modulus}", file=sys.stderr)
+        return True
+
+    def supply(self):
+        waves, times, clock_edges, output_edges, current = self.transient("supply", INPUT_GHZ * 1e9)
+        fault = division_fault(clock_edges, output_edges, self.modulus)
+        if fault:
+            raise BenchError(f"the divider does not divide at {INPUT_GHZ} GHz: {fault}; see {waves}")
+        figures = {
+            "supply_ma": supply_current(times, current, output_edges) * 1e3,
+            "output_mhz": output_frequency(output_edges) / 1e6,
+            "input_ghz": INPUT_GHZ,
+        }
+        waves.unlink()
+        return figures
+
+    def parked(self, level):
+        text = deck(self.template, self.header, self.netlist, self.divider,
+                    parked_sources(level), "dc 0", "op\nprint i(vdivider)")
+        return printed_current(ngspice(self.folder, f"parked_{level}", text))
+
+
+def main(environment):
+    try:
+        header = Path(environment["SIGNOFF_HEADER"])
+        netlist = Path(environment["SIGNOFF_NETLIST"])
+        folder = Path(environment["SIGNOFF_DIR"])
+    except KeyError as error:
+        raise BenchError(f"{error} is not set; signoff runs this bench") from error
+    if not header.is_file():
+        raise BenchError(f"no header at {header}")
+
+    modulus = design_modulus((ROOT / "designs" / "lo_pll.toml").read_text())
+    divider = divider_line(subckt_ports(netlist.read_text(), CELL))
+    template = (ROOT / "benches" / "divider.sp").read_text()
+    bench = Bench(template, header, netlist, divider, folder, modulus, supply_voltage(environment))
+
+    # Top frequency
+    f_max = highest_passing(bench.divides)
+    if f_max == 0:
+        print(f"divider.py: the divider does not divide at {BOTTOM_GHZ} GHz, the bottom of the search",
+              file=sys.stderr)
+    elif f_max == TOP_GHZ:
+        print(f"divider.py: the divider divides at {TOP_GHZ} GHz, the top of the search", file=sys.stderr)
+    report({"f_max_ghz": f_max})
+
+    # Supply at the input frequency
+    report(bench.supply())
+
+    # Parked clock
+    report(parked_figures(bench.parked("high"), bench.parked("low")))
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ)
+    except (BenchError, OSError) as error:
+        print(f"divider.py: {error}", file=sys.stderr)
+        sys.exit(1)
