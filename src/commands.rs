@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 
 use crate::array::{Member, Pattern};
 use crate::blocks::cap_array::CapArray;
+use crate::blocks::divider::Divider;
 use crate::blocks::mirror_array::MirrorArray;
 use crate::design::sized::sized_path;
 use crate::design::{loop_file, ArrayKind, Design, DesignSource, StandaloneArray};
@@ -103,15 +104,18 @@ fn netlist_of(array: &Built, out: &Path, command: &str) -> Output {
 }
 
 fn layout_of(array: &Built, tech: &Tech, out: &Path, command: &str) -> Result<Vec<Output>> {
-    let cell = array.drawing(tech)?;
+    drawing_outputs(&array.drawing(tech)?, out, command)
+}
+
+fn drawing_outputs(cell: &Cell, out: &Path, command: &str) -> Result<Vec<Output>> {
     Ok(vec![
         Output {
             path: out.join("gds").join(format!("{}.gds", cell.name)),
-            bytes: to_gds(&cell, "pllgen")?,
+            bytes: to_gds(cell, "pllgen")?,
         },
         Output {
             path: out.join("lef").join(format!("{}.lef", cell.name)),
-            bytes: to_lef(&cell, command)?.into_bytes(),
+            bytes: to_lef(cell, command)?.into_bytes(),
         },
     ])
 }
@@ -134,6 +138,11 @@ fn arrays_of(design: &Design) -> Result<Vec<Built>> {
     Ok(arrays)
 }
 
+/// The divider, where the design has one.
+fn divider_of(design: &Design) -> Result<Option<Divider>> {
+    design.divider.as_ref().map(Divider::plan).transpose()
+}
+
 // -----------------------------------------------------------------------------
 // Commands
 // -----------------------------------------------------------------------------
@@ -142,7 +151,13 @@ pub fn netlist(design_path: &Path, out: &Path) -> Result<Report> {
     let design = Design::load(design_path)?;
     let command = command_line("netlist", design_path);
     let arrays = arrays_of(&design)?;
-    let outputs: Vec<Output> = arrays.iter().map(|array| netlist_of(array, out, &command)).collect();
+    let mut outputs: Vec<Output> = arrays.iter().map(|array| netlist_of(array, out, &command)).collect();
+    for divider in divider_of(&design)? {
+        outputs.push(Output {
+            path: out.join("netlist").join(format!("{}.spice", divider.cell.name)),
+            bytes: divider.cell.circuit(&design.tech)?.to_spice(&command).into_bytes(),
+        });
+    }
     write_all(&outputs)?;
     Ok(Report::new(outputs, &arrays))
 }
@@ -154,6 +169,10 @@ pub fn layout(design_path: &Path, out: &Path) -> Result<Report> {
     let mut outputs = Vec::new();
     for array in &arrays {
         outputs.extend(layout_of(array, &design.tech, out, &command)?);
+    }
+    for divider in divider_of(&design)? {
+        let cell = divider.cell.layout(&design.tech)?;
+        outputs.extend(drawing_outputs(&cell, out, &command)?);
     }
     write_all(&outputs)?;
     Ok(Report::new(outputs, &arrays))

@@ -3,4 +3,5 @@
 // =============================================================================
 
 pub mod cap_array;
+pub mod divider;
 pub mod mirror_array;

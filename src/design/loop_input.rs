@@ -21,6 +21,12 @@ pub(super) struct RawLoop {
     modulus: u32,
 }
 
+impl RawLoop {
+    pub(super) fn modulus(&self) -> u32 {
+        self.modulus
+    }
+}
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub(super) struct RawSizing {

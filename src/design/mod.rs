@@ -2,6 +2,7 @@
 // design/mod.rs    design and array files, validated against the technology
 // =============================================================================
 
+pub mod divider;
 pub mod loop_file;
 pub mod loop_input;
 pub mod sized;
@@ -15,6 +16,7 @@ use crate::layout::mos::{MosSize, Polarity};
 use crate::error::{Error, Result};
 use crate::tech::Tech;
 use crate::units::parse_nm;
+use divider::{DividerSpec, RawDivider};
 use loop_input::{LoopInput, RawCorner, RawLoop, RawSizing};
 use sized::SizedArrays;
 
@@ -33,6 +35,7 @@ struct DesignFile {
     cap_array: RawArray,
     nmos_mirror: Option<RawArray>,
     pmos_mirror: Option<RawArray>,
+    divider: Option<RawDivider>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -113,6 +116,7 @@ pub struct Design {
     pub cap_array: ArraySpec,
     pub nmos_mirror: Option<MirrorSpec>,
     pub pmos_mirror: Option<MirrorSpec>,
+    pub divider: Option<DividerSpec>,
 }
 
 #[derive(Clone, Debug)]
@@ -165,6 +169,7 @@ pub struct DesignSource {
     cap_array: RawArray,
     nmos_mirror: Option<RawArray>,
     pmos_mirror: Option<RawArray>,
+    divider: Option<RawDivider>,
     loop_table: Option<RawLoop>,
     sizing: Option<RawSizing>,
     corner: Option<Vec<RawCorner>>,
@@ -188,6 +193,7 @@ impl DesignSource {
             cap_array: file.cap_array,
             nmos_mirror: file.nmos_mirror,
             pmos_mirror: file.pmos_mirror,
+            divider: file.divider,
             loop_table: file.loop_table,
             sizing: file.sizing,
             corner: file.corner,
@@ -237,7 +243,20 @@ impl DesignSource {
         let [nmos, pmos] = mirrors;
         let nmos_mirror = mirror_table(path, "nmos_mirror", &self.tech, nmos, Polarity::N)?;
         let pmos_mirror = mirror_table(path, "pmos_mirror", &self.tech, pmos, Polarity::P)?;
-        Ok(Design { path: path.clone(), name: self.name.clone(), tech: self.tech.clone(), cap_array, nmos_mirror, pmos_mirror })
+        let modulus = self.loop_table.as_ref().map(RawLoop::modulus);
+        let divider = match self.divider.clone() {
+            Some(raw) => Some(divider::validate(path, &self.tech, raw, modulus)?),
+            None => None,
+        };
+        Ok(Design {
+            path: path.clone(),
+            name: self.name.clone(),
+            tech: self.tech.clone(),
+            cap_array,
+            nmos_mirror,
+            pmos_mirror,
+            divider,
+        })
     }
 }
 
