@@ -7,10 +7,11 @@ use std::path::{Path, PathBuf};
 use crate::array::{Member, Pattern};
 use crate::blocks::cap_array::CapArray;
 use crate::blocks::mirror_array::MirrorArray;
+use crate::design::row_file::RowSpec;
 use crate::design::sized::sized_path;
 use crate::design::{loop_file, ArrayKind, Design, DesignSource, StandaloneArray};
 use crate::loop_model::Model;
-use crate::error::Result;
+use crate::error::{Error, Result};
 use crate::layout::{to_gds, to_lef, Cell};
 use crate::output::{write_all, Output};
 use crate::tech::Tech;
@@ -167,6 +168,30 @@ pub fn array(spec_path: &Path, out: &Path) -> Result<Report> {
     outputs.extend(layout_of(&array, &standalone.tech, out, &command)?);
     write_all(&outputs)?;
     Ok(Report::new(outputs, &[array]))
+}
+
+/// A standalone row cell with its SPICE, GDS and LEF.
+pub fn rows(spec_path: &Path, out: &Path) -> Result<Report> {
+    let spec = RowSpec::load(spec_path)?;
+    let command = command_line("rows", spec_path);
+    let name = &spec.cell.name;
+    let circuit = spec.cell.circuit(&spec.tech)?;
+    let cell = spec.cell.layout(&spec.tech)?;
+    let bounds = cell.bounding_box().ok_or_else(|| Error::new(format!("cell {name} is empty")))?;
+    let outputs = vec![
+        Output { path: out.join("netlist").join(format!("{name}.spice")), bytes: circuit.to_spice(&command).into_bytes() },
+        Output { path: out.join("gds").join(format!("{name}.gds")), bytes: to_gds(&cell, "pllgen")? },
+        Output { path: out.join("lef").join(format!("{name}.lef")), bytes: to_lef(&cell, &command)?.into_bytes() },
+    ];
+    write_all(&outputs)?;
+
+    let note = format!(
+        "{name}: {} devices, {:.3} um x {:.3} um",
+        circuit.instances.len(),
+        bounds.width() as f64 / 1000.0,
+        bounds.height() as f64 / 1000.0
+    );
+    Ok(Report { written: outputs.into_iter().map(|output| output.path).collect(), notes: vec![note] })
 }
 
 /// Sizes the loop, writes the sized file and returns the report's lines.

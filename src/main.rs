@@ -36,6 +36,12 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
+    /// Build a standalone row cell of MOS strips with its SPICE, GDS and LEF
+    Rows {
+        spec: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
     /// Size the loop for the least area and write the sized file
     Size {
         design: PathBuf,
@@ -67,6 +73,7 @@ fn main() -> ExitCode {
         Command::Netlist { design, out } => commands::netlist(design, out),
         Command::Layout { design, out } => commands::layout(design, out),
         Command::Array { spec, out } => commands::array(spec, out),
+        Command::Rows { spec, out } => commands::rows(spec, out),
         Command::Size { design, sized } => commands::size(design, sized.as_deref()),
         Command::Loop { spec } => commands::evaluate_loop(spec),
         Command::Fit { edges, ratio } => commands::fit(edges, *ratio),

@@ -4,6 +4,7 @@
 
 pub mod loop_file;
 pub mod loop_input;
+pub mod row_file;
 pub mod sized;
 
 use std::path::{Path, PathBuf};
@@ -146,7 +147,8 @@ fn technology_path(file: &Path, named: &str) -> PathBuf {
     file.parent().unwrap_or(Path::new(".")).join(named)
 }
 
-fn valid_name(name: &str) -> bool {
+/// Cell and net names: lower case letters, digits and _.
+pub fn valid_name(name: &str) -> bool {
     let mut chars = name.chars();
     matches!(chars.next(), Some(c) if c.is_ascii_lowercase())
         && chars.all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_')

@@ -12,6 +12,8 @@ use lef21::{
 use crate::error::{Error, Result};
 
 pub mod mos;
+pub mod route;
+pub mod rows;
 
 // -----------------------------------------------------------------------------
 // Geometry

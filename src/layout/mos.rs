@@ -103,7 +103,7 @@ pub struct MosDevice {
 }
 
 /// Evenly spaced positions of `size` across `room`, as many as fit, centred.
-fn spread(tech: &Tech, start: i64, room: i64, size: i64, space: i64) -> Vec<i64> {
+pub(super) fn spread(tech: &Tech, start: i64, room: i64, size: i64, space: i64) -> Vec<i64> {
     if room < size {
         return Vec::new();
     }

@@ -1,0 +1,249 @@
+// =============================================================================
+// layout/route.rs    track assignment in a single routing channel
+// =============================================================================
+// Terminals enter the channel from below and from above at their own columns.
+// Each net that needs one gets a single horizontal segment, and nets share a
+// track where their segments keep apart.
+
+use std::collections::{BTreeMap, BTreeSet};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Side {
+    Below,
+    Above,
+}
+
+/// A net's terminal entering the channel at one column.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Demand {
+    pub column: usize,
+    pub side: Side,
+    pub net: String,
+}
+
+/// The track of `lower` must lie below that of `upper`, since both enter at `column`.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Constraint {
+    pub lower: String,
+    pub upper: String,
+    pub column: usize,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Segment {
+    pub net: String,
+    pub track: usize,
+    pub x0: i64,
+    pub x1: i64,
+    pub columns: Vec<usize>,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Channel {
+    pub tracks: usize,
+    pub segments: Vec<Segment>,
+}
+
+impl Channel {
+    pub fn segment(&self, net: &str) -> Option<&Segment> {
+        self.segments.iter().find(|segment| segment.net == net)
+    }
+}
+
+/// Horizontal sizes of the segments, in nm.
+#[derive(Clone, Copy, Debug)]
+pub struct Spacing {
+    /// Column pitch
+    pub pitch: i64,
+    /// Reach of a segment past its outermost via centre
+    pub reach: i64,
+    pub least_length: i64,
+    pub space: i64,
+    pub grid: i64,
+}
+
+// -----------------------------------------------------------------------------
+// Vertical constraints
+// -----------------------------------------------------------------------------
+
+pub fn constraints(demands: &[Demand]) -> Vec<Constraint> {
+    let mut found: Vec<Constraint> = Vec::new();
+    for below in demands.iter().filter(|demand| demand.side == Side::Below) {
+        let above = demands.iter().filter(|demand| demand.side == Side::Above && demand.column == below.column);
+        for above in above.filter(|above| above.net != below.net) {
+            let constraint = Constraint { lower: below.net.clone(), upper: above.net.clone(), column: below.column };
+            if !found.contains(&constraint) {
+                found.push(constraint);
+            }
+        }
+    }
+    found
+}
+
+#[derive(Clone, Copy, PartialEq, Eq)]
+enum Mark {
+    Open,
+    Done,
+}
+
+/// A chain of constraints that leads back to the net it started from, if any.
+pub fn cycle(constraints: &[Constraint]) -> Option<Vec<Constraint>> {
+    let mut marks: BTreeMap<&str, Mark> = BTreeMap::new();
+    let mut path = Vec::new();
+    for constraint in constraints {
+        if !marks.contains_key(constraint.lower.as_str())
+            && let Some(found) = visit(&constraint.lower, constraints, &mut marks, &mut path)
+        {
+            return Some(found);
+        }
+    }
+    None
+}
+
+fn visit<'a>(
+    net: &'a str,
+    constraints: &'a [Constraint],
+    marks: &mut BTreeMap<&'a str, Mark>,
+    path: &mut Vec<usize>,
+) -> Option<Vec<Constraint>> {
+    marks.insert(net, Mark::Open);
+    for (index, edge) in constraints.iter().enumerate().filter(|(_, edge)| edge.lower == net) {
+        match marks.get(edge.upper.as_str()) {
+            Some(Mark::Done) => {}
+            Some(Mark::Open) => {
+                path.push(index);
+                let start = path.iter().position(|&at| constraints[at].lower == edge.upper).unwrap_or(0);
+                return Some(path[start..].iter().map(|&at| constraints[at].clone()).collect());
+            }
+            None => {
+                path.push(index);
+                if let Some(found) = visit(&edge.upper, constraints, marks, path) {
+                    return Some(found);
+                }
+                path.pop();
+            }
+        }
+    }
+    marks.insert(net, Mark::Done);
+    None
+}
+
+// -----------------------------------------------------------------------------
+// Tracks
+// -----------------------------------------------------------------------------
+
+fn segment_of(net: &str, columns: Vec<usize>, spacing: Spacing) -> Segment {
+    let first = columns.first().copied().unwrap_or_default() as i64;
+    let last = columns.last().copied().unwrap_or_default() as i64;
+    let mut x0 = first * spacing.pitch - spacing.reach;
+    let mut x1 = last * spacing.pitch + spacing.reach;
+    let short = spacing.least_length - (x1 - x0);
+    if short > 0 {
+        let step = 2 * spacing.grid;
+        let grow = (short + step - 1) / step * spacing.grid;
+        x0 -= grow;
+        x1 += grow;
+    }
+    Segment { net: net.to_string(), track: 0, x0, x1, columns }
+}
+
+/// Places the segments of the `tracked` nets on tracks from the bottom up,
+/// by the left edge, each only above the nets it must clear. A cycle of
+/// constraints is returned as the error.
+pub fn assign(demands: &[Demand], tracked: &BTreeSet<String>, spacing: Spacing) -> Result<Channel, Vec<Constraint>> {
+    let constraints = constraints(demands);
+    if let Some(found) = cycle(&constraints) {
+        return Err(found);
+    }
+
+    // One segment for each net
+    let mut columns: BTreeMap<&str, Vec<usize>> = BTreeMap::new();
+    for demand in demands.iter().filter(|demand| tracked.contains(&demand.net)) {
+        columns.entry(demand.net.as_str()).or_default().push(demand.column);
+    }
+    let mut open: Vec<Segment> = columns
+        .into_iter()
+        .map(|(net, mut columns)| {
+            columns.sort_unstable();
+            columns.dedup();
+            segment_of(net, columns, spacing)
+        })
+        .collect();
+    open.sort_by(|a, b| (a.x0, &a.net).cmp(&(b.x0, &b.net)));
+
+    // Left edge, track by track
+    let mut placed: BTreeMap<String, usize> = BTreeMap::new();
+    let mut segments = Vec::new();
+    let mut track = 0;
+    while !open.is_empty() {
+        let mut end: Option<i64> = None;
+        let mut rest = Vec::new();
+        for mut segment in open {
+            let below = constraints.iter().filter(|c| c.upper == segment.net && tracked.contains(&c.lower));
+            let ready = below.clone().all(|c| placed.get(&c.lower).is_some_and(|&at| at < track));
+            let clear = end.is_none_or(|end| segment.x0 >= end + spacing.space);
+            if ready && clear {
+                end = Some(segment.x1);
+                placed.insert(segment.net.clone(), track);
+                segment.track = track;
+                segments.push(segment);
+            } else {
+                rest.push(segment);
+            }
+        }
+        open = rest;
+        track += 1;
+    }
+    Ok(Channel { tracks: track, segments })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn demand(column: usize, side: Side, net: &str) -> Demand {
+        Demand { column, side, net: net.to_string() }
+    }
+
+    const SPACING: Spacing = Spacing { pitch: 410, reach: 145, least_length: 720, space: 210, grid: 5 };
+
+    #[test]
+    fn constrained_nets_stack_and_free_nets_share() {
+        let demands = [
+            demand(0, Side::Below, "a"),
+            demand(0, Side::Above, "b"),
+            demand(3, Side::Below, "b"),
+            demand(6, Side::Below, "c"),
+            demand(9, Side::Below, "c"),
+        ];
+        let tracked: BTreeSet<String> = ["a", "b", "c"].iter().map(|n| n.to_string()).collect();
+        let channel = assign(&demands, &tracked, SPACING).unwrap();
+        let track = |net: &str| channel.segment(net).unwrap().track;
+        assert!(track("a") < track("b"));
+        assert_eq!(track("c"), track("a"));
+        assert_eq!(channel.tracks, 2);
+    }
+
+    #[test]
+    fn a_cycle_is_named() {
+        let demands = [
+            demand(1, Side::Below, "a"),
+            demand(1, Side::Above, "b"),
+            demand(5, Side::Below, "b"),
+            demand(5, Side::Above, "a"),
+        ];
+        let tracked: BTreeSet<String> = ["a", "b"].iter().map(|n| n.to_string()).collect();
+        let found = assign(&demands, &tracked, SPACING).unwrap_err();
+        let columns: Vec<usize> = found.iter().map(|c| c.column).collect();
+        assert_eq!(found.len(), 2);
+        assert!(columns.contains(&1) && columns.contains(&5));
+    }
+
+    #[test]
+    fn short_segments_take_the_least_area() {
+        let segment = segment_of("a", vec![2], SPACING);
+        assert!(segment.x1 - segment.x0 >= 720);
+        assert_eq!(segment.x0 % 5, 0);
+        assert_eq!(segment.x0 + segment.x1, 2 * 820);
+    }
+}

@@ -1,0 +1,19 @@
+# ==============================================================================
+# rows_inverter.toml    row cell, one inverter
+# ==============================================================================
+
+technology = "../../tech/sg13g2_lv.toml"
+cell       = "rows_inverter"
+ports      = ["a", "y", "vdd", "vss"]
+
+[[nmos]]
+w       = "0.6 um"
+l       = "0.13 um"
+left    = "vss"
+devices = [{ name = "XMN", gate = "a", right = "y" }]
+
+[[pmos]]
+w       = "1.2 um"
+l       = "0.13 um"
+left    = "vdd"
+devices = [{ name = "XMP", gate = "a", right = "y" }]
