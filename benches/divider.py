@@ -370,10 +370,10 @@ class Bench:
         waves.unlink()
         return figures
 
-    def parked(self, level):
+    def parked(self, level, enable="dc 0", name="parked"):
         text = deck(self.template, self.header, self.netlist, self.divider,
-                    parked_sources(level), "dc 0", "op\nprint i(vdivider)")
-        return printed_current(ngspice(self.folder, f"parked_{level}", text))
+                    parked_sources(level), enable, "op\nprint i(vdivider)")
+        return printed_current(ngspice(self.folder, f"{name}_{level}", text))
 
 
 def main(environment):
@@ -405,6 +405,9 @@ def main(environment):
 
     # Parked clock
     report(parked_figures(bench.parked("high"), bench.parked("low")))
+
+    # Enabled with the clock stopped: the bias alone, for a hand check of supply_ma
+    report({"static_ua": abs(bench.parked("low", "dc {vdd}", "static")) * 1e6})
 
 
 if __name__ == "__main__":

@@ -153,7 +153,7 @@ pub fn netlist(design_path: &Path, out: &Path) -> Result<Report> {
     let command = command_line("netlist", design_path);
     let arrays = arrays_of(&design)?;
     let mut outputs: Vec<Output> = arrays.iter().map(|array| netlist_of(array, out, &command)).collect();
-    for divider in divider_of(&design)? {
+    if let Some(divider) = divider_of(&design)? {
         outputs.push(Output {
             path: out.join("netlist").join(format!("{}.spice", divider.cell.name)),
             bytes: divider.cell.circuit(&design.tech)?.to_spice(&command).into_bytes(),
@@ -171,7 +171,7 @@ pub fn layout(design_path: &Path, out: &Path) -> Result<Report> {
     for array in &arrays {
         outputs.extend(layout_of(array, &design.tech, out, &command)?);
     }
-    for divider in divider_of(&design)? {
+    if let Some(divider) = divider_of(&design)? {
         let cell = divider.cell.layout(&design.tech)?;
         outputs.extend(drawing_outputs(&cell, out, &command)?);
     }

@@ -52,7 +52,8 @@ if mode == "error":
     print("Error: unknown subckt: divider")
 if re.search(r"^op$", deck, re.MULTILINE):
     high = re.search(r"^Vsource_p source_p 0 dc \{{vdd\}}$", deck, re.MULTILINE)
-    print("i(vdivider) = " + ("-2.5e-09" if high else "1.5e-09"))
+    enabled = re.search(r"^Venable enable 0 dc \{{vdd\}}$", deck, re.MULTILINE)
+    print("i(vdivider) = " + ("-3.5e-04" if enabled else "-2.5e-09" if high else "1.5e-09"))
     sys.exit(0)
 if mode == "silent":
     sys.exit(0)
@@ -433,6 +434,7 @@ class Driver(unittest.TestCase):
         self.assertEqual(figures["parked_high_ua"], 0.0025)
         self.assertEqual(figures["parked_low_ua"], 0.0015)
         self.assertEqual(figures["parked_ua"], 0.0025)
+        self.assertAlmostEqual(figures["static_ua"], 350.0, delta=1e-9)
         self.assertEqual(sorted(path.name for path in self.folder.glob("trial*.sp"))[0], "trial1_7ghz.sp")
         self.assertEqual(len(list(self.folder.glob("trial*.sp"))), divider.STEPS)
         self.assertEqual(len(list(self.folder.glob("trial*.txt"))), self.said.count("does not divide"))

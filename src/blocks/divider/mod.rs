@@ -97,7 +97,16 @@ fn strip(prefix: &str, sizes: &Sizes, parts: &[Part]) -> Result<(Polarity, Strip
     let first = parts.first().ok_or_else(|| Error::new("a strip needs a device"))?;
     let size: MosSize = *sizes.get(first.role).ok_or_else(|| Error::new(format!("no size for {}", first.role)))?;
     let polarity = if PMOS_ROLES.contains(&first.role) { Polarity::P } else { Polarity::N };
-    let mut right = first.source.clone();
+
+    // Start where the first device's last finger ends on a net that the
+    // second device shares; an even finger count ends where it starts
+    let shared = |net: &String| parts.get(1).is_some_and(|next| *net == next.source || *net == next.drain);
+    let ends_on_drain = size.ng % 2 == 1;
+    let start = match (shared(&first.source), shared(&first.drain), ends_on_drain) {
+        (true, false, true) | (false, true, false) => &first.drain,
+        _ => &first.source,
+    };
+    let mut right = start.clone();
     let mut devices = Vec::new();
     for (index, part) in parts.iter().enumerate() {
         let (mut near, mut far) = (part.source.clone(), part.drain.clone());
@@ -117,7 +126,7 @@ fn strip(prefix: &str, sizes: &Sizes, parts: &[Part]) -> Result<(Polarity, Strip
             right = next;
         }
     }
-    Ok((polarity, Strip { w: size.finger_width(), l: size.l, left: first.source.clone(), devices }))
+    Ok((polarity, Strip { w: size.finger_width(), l: size.l, left: start.clone(), devices }))
 }
 
 /// Row contents in order of placement, left to right.
