@@ -18,8 +18,8 @@ of the architecture, and nothing in it was simulated. The figures of section 3
 were calculated for this table, and no bench was run for it.
 
 The repository builds pllgen's loop model, sizing, fit and lock time, the
-loop-filter cap array, the charge pump's mirror arrays and the behavioural
-loop. No charge pump, VCO, divider, PFD or bias exists yet, so most findings
+loop-filter cap array, the charge pump's mirror arrays, the behavioural loop
+and the divider. No charge pump, VCO, PFD or bias exists yet, so most findings
 are still open.
 
 
@@ -109,7 +109,9 @@ now in the architecture.
      - [[goal]] bounds are set on the top frequency of the divider, the
        start-up time of the bias and the PFD pulse width.
      - Those goals, and an own fault for each where it is cheap.
-     - open: planned with the divider, PFD and bias
+     - open: the divider's goals (top frequency at least 6.6 GHz, supply at
+       most 0.7 mA, parked current at most 1 uA) run at every corner with the
+       divider bench; the PFD and bias goals are planned
    * - R8. Order of work and the open list
      - lo_pll:faults:* hides a fault that catches nothing, and the sizing
        needs tables from later parts.
@@ -219,8 +221,11 @@ the architecture (S1), sections 4.5, 5.2 and 7.2 (S2), sections 4.3 and 7.2
        corner, for both parked clock levels.
      - The power_down bench as a DC operating point at every corner, with the
        clocks parked high and low.
-     - open: not built yet, listed as plan:power_down:dynamic_nodes in
-       signoff/pending
+     - open: the divider holds every dynamic node at a rail while enable is
+       low, and its bench takes the parked current from a DC operating point
+       with the clock parked high and low at every corner, with the
+       divider_no_hold fault as its planted case; the PFD and the top cell
+       stay listed as plan:power_down:dynamic_nodes in signoff/pending
    * - S4. Charge-pump mismatch sampled at tt only
      - An amplifier offset of 6 mV (3 sigma) at ss_hot, near the edge of
        triode, costs about 6%.

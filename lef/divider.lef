@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO divider ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 81.66 BY 12.5 ;
+    SIZE 78.395 BY 12.78 ;
     PIN clk_p 
         DIRECTION INOUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 11.78 7.035 27.65 7.235 ; 
+                RECT 9.32 6.155 22.73 6.355 ; 
         END 
     END clk_p 
     PIN clk_n 
@@ -17,7 +17,7 @@ MACRO divider ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 13.42 4.215 26.01 4.415 ; 
+                RECT 10.14 6.625 21.91 6.825 ; 
         END 
     END clk_n 
     PIN enable 
@@ -25,7 +25,7 @@ MACRO divider ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 1.12 5.625 52.25 5.825 ; 
+                RECT 1.12 3.335 76.03 3.535 ; 
         END 
     END enable 
     PIN div 
@@ -33,7 +33,7 @@ MACRO divider ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 54.01 5.155 81.36 5.355 ; 
+                RECT 77.37 2.865 78.09 3.065 ; 
         END 
     END div 
     PIN vdd 
@@ -41,7 +41,7 @@ MACRO divider ;
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.24 11.96 81.42 12.26 ; 
+                RECT 0.24 12.24 78.14 12.54 ; 
         END 
     END vdd 
     PIN vss 
@@ -49,58 +49,59 @@ MACRO divider ;
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.24 0.03 81.42 0.33 ; 
+                RECT 0.24 0.03 78.14 0.33 ; 
         END 
     END vss 
     OBS 
         LAYER Metal1 ;
-            RECT 0.34 0.33 81.32 11.96 ; 
+            RECT 0.34 0.33 78.04 12.24 ; 
         LAYER Metal2 ;
-            RECT 3.17 1.865 33.8 2.065 ; 
-            RECT 34.33 1.865 36.26 2.065 ; 
-            RECT 37.61 1.865 64.55 2.065 ; 
-            RECT 67.13 1.865 69.88 2.065 ; 
-            RECT 73.69 1.865 76.44 2.065 ; 
-            RECT 76.97 1.865 79.72 2.065 ; 
-            RECT 1.53 2.335 38.31 2.535 ; 
-            RECT 39.25 2.335 69.47 2.535 ; 
-            RECT 4.81 2.805 20.27 3.005 ; 
-            RECT 22.85 2.805 27.24 3.005 ; 
-            RECT 29.41 2.805 59.63 3.005 ; 
-            RECT 63.85 2.805 66.6 3.005 ; 
-            RECT 6.45 3.275 21.09 3.475 ; 
-            RECT 24.49 3.275 30.52 3.475 ; 
-            RECT 34.33 3.275 67.83 3.475 ; 
-            RECT 6.86 3.745 35.85 3.945 ; 
-            RECT 44.17 3.745 46.92 3.945 ; 
-            RECT 47.45 3.745 50.2 3.945 ; 
-            RECT 54.01 3.745 56.76 3.945 ; 
-            RECT 57.29 3.745 60.04 3.945 ; 
-            RECT 7.27 4.215 12.48 4.415 ; 
-            RECT 27.77 4.215 54.71 4.415 ; 
-            RECT 7.27 4.685 36.67 4.885 ; 
-            RECT 44.17 4.685 77.67 4.885 ; 
-            RECT 0.3 5.155 8.79 5.355 ; 
-            RECT 9.73 5.155 14.12 5.355 ; 
-            RECT 15.88 5.155 51.43 5.355 ; 
-            RECT 9.73 6.095 35.44 6.295 ; 
-            RECT 45.4 6.095 80.95 6.295 ; 
-            RECT 11.37 6.565 17.4 6.765 ; 
-            RECT 17.93 6.565 44.87 6.765 ; 
-            RECT 45.81 6.565 46.92 6.765 ; 
-            RECT 47.45 6.565 74.39 6.765 ; 
-            RECT 35.56 7.035 71.11 7.235 ; 
-            RECT 11.37 7.505 39.95 7.705 ; 
-            RECT 49.09 7.505 79.31 7.705 ; 
-            RECT 13.01 7.975 41.59 8.175 ; 
-            RECT 14.65 8.445 48.15 8.645 ; 
-            RECT 16.29 8.915 17.4 9.115 ; 
-            RECT 19.57 8.915 49.79 9.115 ; 
-            RECT 20.39 9.385 25.6 9.585 ; 
-            RECT 26.13 9.385 27.24 9.585 ; 
-            RECT 35.97 9.385 37.08 9.585 ; 
-            RECT 24.49 9.855 57.99 10.055 ; 
-            RECT 25.72 10.325 61.27 10.525 ; 
+            RECT 2.76 2.865 29.29 3.065 ; 
+            RECT 38.43 2.865 40.77 3.065 ; 
+            RECT 42.53 2.865 45.28 3.065 ; 
+            RECT 48.68 2.865 51.02 3.065 ; 
+            RECT 52.78 2.865 55.53 3.065 ; 
+            RECT 58.93 2.865 61.27 3.065 ; 
+            RECT 63.03 2.865 65.78 3.065 ; 
+            RECT 69.18 2.865 71.52 3.065 ; 
+            RECT 73.28 2.865 76.03 3.065 ; 
+            RECT 1.53 3.805 33.39 4.005 ; 
+            RECT 38.84 3.805 39.95 4.005 ; 
+            RECT 49.09 3.805 50.2 4.005 ; 
+            RECT 59.34 3.805 60.45 4.005 ; 
+            RECT 68.77 3.805 77.67 4.005 ; 
+            RECT 5.63 4.275 16.99 4.475 ; 
+            RECT 19.57 4.275 23.14 4.475 ; 
+            RECT 27.77 4.275 31.34 4.475 ; 
+            RECT 31.87 4.275 35.03 4.475 ; 
+            RECT 39.25 4.275 42 4.475 ; 
+            RECT 49.5 4.275 52.25 4.475 ; 
+            RECT 59.75 4.275 62.5 4.475 ; 
+            RECT 69.59 4.275 70.7 4.475 ; 
+            RECT 6.45 4.745 10.02 4.945 ; 
+            RECT 10.55 4.745 12.48 4.945 ; 
+            RECT 14.24 4.745 30.93 4.945 ; 
+            RECT 33.51 4.745 36.67 4.945 ; 
+            RECT 70 4.745 72.75 4.945 ; 
+            RECT 7.27 5.215 17.81 5.415 ; 
+            RECT 22.03 5.215 26.42 5.415 ; 
+            RECT 29.41 5.215 31.34 5.415 ; 
+            RECT 70.82 5.215 75.62 5.415 ; 
+            RECT 8.91 5.685 14.94 5.885 ; 
+            RECT 17.11 5.685 21.5 5.885 ; 
+            RECT 67.13 5.685 73.98 5.885 ; 
+            RECT 58.52 6.155 67.42 6.355 ; 
+            RECT 60.57 6.625 65.37 6.825 ; 
+            RECT 15.06 7.095 31.75 7.295 ; 
+            RECT 56.88 7.095 63.73 7.295 ; 
+            RECT 0.3 7.565 18.22 7.765 ; 
+            RECT 27.77 7.565 31.75 7.765 ; 
+            RECT 48.27 7.565 57.17 7.765 ; 
+            RECT 50.32 8.035 55.12 8.235 ; 
+            RECT 46.63 8.505 53.48 8.705 ; 
+            RECT 38.02 8.975 46.92 9.175 ; 
+            RECT 40.07 9.445 44.87 9.645 ; 
+            RECT 35.15 9.915 43.23 10.115 ; 
     END 
 END divider 
 END LIBRARY 

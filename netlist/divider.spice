@@ -1,34 +1,34 @@
 * written by pllgen netlist designs/lo_pll.toml
 .subckt divider clk_p clk_n enable div vdd vss
 XENABLE_N_0_0 enb enable vss vss sg13_lv_nmos w=0.3u l=0.13u
-XS1_DIODE_0_0 bias bias vss vss sg13_lv_nmos w=0.4u l=0.5u
+XS1_DIODE_0_0 bias bias vss vss sg13_lv_nmos w=0.3u l=0.3u
 XS1_BIAS_OFF_0_0 bias enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XS1M_TAIL_0_0 s1m_t bias vss vss sg13_lv_nmos w=1.5u l=0.3u
+XS1M_TAIL_0_1 s1m_t bias vss vss sg13_lv_nmos w=1.5u l=0.3u
+XS1M_TAIL_0_2 s1m_t bias vss vss sg13_lv_nmos w=1.5u l=0.3u
+XS1M_CLOCK_0_0 s1m_t clk_p s1m_a vss sg13_lv_nmos w=2u l=0.13u
+XS1M_CLOCK_1_0 s1m_b clk_n s1m_t vss sg13_lv_nmos w=2u l=0.13u
+XS1M_LATCH_0_0 s1m_b s1m_p s1m_n vss sg13_lv_nmos w=0.7u l=0.13u
+XS1M_LATCH_1_0 s1m_p s1m_n s1m_b vss sg13_lv_nmos w=0.7u l=0.13u
 XS1M_SENSE_0_0 s1m_a s1s_n s1m_n vss sg13_lv_nmos w=1u l=0.13u
 XS1M_SENSE_1_0 s1m_p s1s_p s1m_a vss sg13_lv_nmos w=1u l=0.13u
-XS1M_LATCH_0_0 s1m_b s1m_p s1m_n vss sg13_lv_nmos w=1u l=0.13u
-XS1M_LATCH_1_0 s1m_p s1m_n s1m_b vss sg13_lv_nmos w=1u l=0.13u
-XS1M_CLOCK_0_0 s1m_a clk_p s1m_t vss sg13_lv_nmos w=1u l=0.13u
-XS1M_CLOCK_0_1 s1m_t clk_p s1m_a vss sg13_lv_nmos w=1u l=0.13u
-XS1M_CLOCK_1_0 s1m_b clk_n s1m_t vss sg13_lv_nmos w=1u l=0.13u
-XS1M_CLOCK_1_1 s1m_t clk_n s1m_b vss sg13_lv_nmos w=1u l=0.13u
-XS1M_TAIL_0_0 s1m_t bias vss vss sg13_lv_nmos w=1u l=0.5u
-XS1M_TAIL_0_1 s1m_t bias vss vss sg13_lv_nmos w=1u l=0.5u
 XS1S_SENSE_0_0 s1s_a s1m_p s1s_n vss sg13_lv_nmos w=1u l=0.13u
 XS1S_SENSE_1_0 s1s_p s1m_n s1s_a vss sg13_lv_nmos w=1u l=0.13u
-XS1S_LATCH_0_0 s1s_b s1s_p s1s_n vss sg13_lv_nmos w=1u l=0.13u
-XS1S_LATCH_1_0 s1s_p s1s_n s1s_b vss sg13_lv_nmos w=1u l=0.13u
-XS1S_CLOCK_0_0 s1s_a clk_n s1s_t vss sg13_lv_nmos w=1u l=0.13u
-XS1S_CLOCK_0_1 s1s_t clk_n s1s_a vss sg13_lv_nmos w=1u l=0.13u
-XS1S_CLOCK_1_0 s1s_b clk_p s1s_t vss sg13_lv_nmos w=1u l=0.13u
-XS1S_CLOCK_1_1 s1s_t clk_p s1s_b vss sg13_lv_nmos w=1u l=0.13u
-XS1S_TAIL_0_0 s1s_t bias vss vss sg13_lv_nmos w=1u l=0.5u
-XS1S_TAIL_0_1 s1s_t bias vss vss sg13_lv_nmos w=1u l=0.5u
-XS1_CONVERTER_TAIL_0_0 s1_ct bias vss vss sg13_lv_nmos w=1u l=0.5u
-XS1_CONVERTER_PAIR_0_0 s1_ct s1s_n s1_cm vss sg13_lv_nmos w=1u l=0.13u
-XS1_CONVERTER_PAIR_1_0 s1_co s1s_p s1_ct vss sg13_lv_nmos w=1u l=0.13u
+XS1S_LATCH_0_0 s1s_b s1s_p s1s_n vss sg13_lv_nmos w=0.7u l=0.13u
+XS1S_LATCH_1_0 s1s_p s1s_n s1s_b vss sg13_lv_nmos w=0.7u l=0.13u
+XS1S_CLOCK_0_0 s1s_t clk_n s1s_a vss sg13_lv_nmos w=2u l=0.13u
+XS1S_CLOCK_1_0 s1s_b clk_p s1s_t vss sg13_lv_nmos w=2u l=0.13u
+XS1S_TAIL_0_0 s1s_t bias vss vss sg13_lv_nmos w=1.5u l=0.3u
+XS1S_TAIL_0_1 s1s_t bias vss vss sg13_lv_nmos w=1.5u l=0.3u
+XS1S_TAIL_0_2 s1s_t bias vss vss sg13_lv_nmos w=1.5u l=0.3u
+XS1_CONVERTER_TAIL_0_0 s1_ct bias vss vss sg13_lv_nmos w=1.8u l=0.3u
+XS1_CONVERTER_TAIL_0_1 s1_ct bias vss vss sg13_lv_nmos w=1.8u l=0.3u
+XS1_CONVERTER_TAIL_0_2 s1_ct bias vss vss sg13_lv_nmos w=1.8u l=0.3u
+XS1_CONVERTER_PAIR_0_0 s1_ct s1s_n s1_cm vss sg13_lv_nmos w=0.6u l=0.13u
+XS1_CONVERTER_PAIR_1_0 s1_co s1s_p s1_ct vss sg13_lv_nmos w=0.6u l=0.13u
 XS1_CONVERTER_OFF_0_0 s1_co enb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XS1_BUFFER_N_0_0 s1_cb s1_co vss vss sg13_lv_nmos w=0.5u l=0.13u
-XS1_DRIVER_N_0_0 s1_q s1_cb vss vss sg13_lv_nmos w=0.6u l=0.13u
+XS1_BUFFER_N_0_0 s1_cb s1_co vss vss sg13_lv_nmos w=0.4u l=0.13u
+XS1_DRIVER_N_0_0 s1_q s1_cb vss vss sg13_lv_nmos w=0.8u l=0.13u
 XS2_DATA_N_0_0 s2_x s2_qb vss vss sg13_lv_nmos w=0.6u l=0.13u
 XS2_EVALUATE_N_0_0 s2_y s2_x s2_nb vss sg13_lv_nmos w=0.6u l=0.13u
 XS2_EVALUATE_CLOCK_N_0_0 s2_nb s1_q vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -54,15 +54,17 @@ XS5_OUTPUT_CLOCK_N_0_0 s5_qb s4_q s5_nc vss sg13_lv_nmos w=0.6u l=0.13u
 XS5_OUTPUT_N_0_0 s5_nc s5_y vss vss sg13_lv_nmos w=0.6u l=0.13u
 XS5_INVERTER_N_0_0 div s5_qb vss vss sg13_lv_nmos w=0.4u l=0.13u
 XENABLE_P_0_0 enb enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XS1_REFERENCE_0_0 bias enb vdd vdd sg13_lv_pmos w=1u l=1u
-XS1M_LOAD_0_0 s1m_p vss vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XS1M_LOAD_1_0 s1m_n vss vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XS1S_LOAD_0_0 s1s_p vss vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XS1S_LOAD_1_0 s1s_n vss vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XS1_CONVERTER_MIRROR_0_0 s1_cm s1_cm vdd vdd sg13_lv_pmos w=1u l=0.13u
-XS1_CONVERTER_MIRROR_1_0 s1_co s1_cm vdd vdd sg13_lv_pmos w=1u l=0.13u
-XS1_BUFFER_P_0_0 s1_cb s1_co vdd vdd sg13_lv_pmos w=1u l=0.13u
-XS1_DRIVER_P_0_0 s1_q s1_cb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XS1_REFERENCE_0_0 bias enb vdd vdd sg13_lv_pmos w=0.3u l=0.9u
+XS1M_LOAD_0_0 s1m_p vss vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XS1M_LOAD_1_0 s1m_n vss vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XS1S_LOAD_0_0 s1s_p vss vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XS1S_LOAD_1_0 s1s_n vss vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XS1_CONVERTER_LOAD_0_0 s1_cm enb vdd vdd sg13_lv_pmos w=0.3u l=0.38u
+XS1_CONVERTER_SWITCH_0_0 s1_ps enb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+XS1_CONVERTER_SWITCH_0_1 s1_ps enb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+XS1_CONVERTER_OUTPUT_0_0 s1_co s1_cm s1_ps vdd sg13_lv_pmos w=0.8u l=0.13u
+XS1_BUFFER_P_0_0 s1_cb s1_co vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XS1_DRIVER_P_0_0 s1_q s1_cb vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 XS2_DATA_P_0_0 s2_na s2_qb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XS2_CLOCK_P_0_0 s2_x s1_q s2_na vdd sg13_lv_pmos w=1u l=0.13u
 XS2_PRECHARGE_P_0_0 s2_y s1_q vdd vdd sg13_lv_pmos w=1u l=0.13u

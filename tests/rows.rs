@@ -203,6 +203,7 @@ fn inverter() -> RowCell {
         l: 130,
         left: left.to_string(),
         devices: vec![StripDevice { name: name.to_string(), gate: "a".to_string(), right: "y".to_string() }],
+        group: 0,
     };
     RowCell {
         name: "inverter".to_string(),

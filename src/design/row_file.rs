@@ -39,6 +39,8 @@ struct RawStrip {
     l: String,
     left: String,
     devices: Vec<RawDevice>,
+    #[serde(default)]
+    group: usize,
 }
 
 #[derive(Debug, Deserialize)]
@@ -92,6 +94,7 @@ impl RowSpec {
                             .into_iter()
                             .map(|device| StripDevice { name: device.name, gate: device.gate, right: device.right })
                             .collect(),
+                        group: strip.group,
                     })
                 })
                 .collect()

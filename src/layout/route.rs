@@ -194,7 +194,44 @@ pub fn assign(demands: &[Demand], tracked: &BTreeSet<String>, spacing: Spacing) 
         open = rest;
         track += 1;
     }
+    order_tracks(&mut segments, track, demands, &constraints);
     Ok(Channel { tracks: track, segments })
+}
+
+/// Reorders whole tracks, keeping every constraint, so that tracks whose
+/// nets enter mostly from below lie low and those entering from above lie
+/// high. Short stubs keep the wiring's capacitance down.
+fn order_tracks(segments: &mut [Segment], tracks: usize, demands: &[Demand], constraints: &[Constraint]) {
+    let track_of: BTreeMap<&str, usize> = segments.iter().map(|segment| (segment.net.as_str(), segment.track)).collect();
+    let mut pull = vec![0i64; tracks];
+    for demand in demands {
+        if let Some(&track) = track_of.get(demand.net.as_str()) {
+            pull[track] += match demand.side {
+                Side::Below => 1,
+                Side::Above => -1,
+            };
+        }
+    }
+    let mut below: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); tracks];
+    for constraint in constraints {
+        if let (Some(&lower), Some(&upper)) = (track_of.get(constraint.lower.as_str()), track_of.get(constraint.upper.as_str())) {
+            below[upper].insert(lower);
+        }
+    }
+
+    // Lowest first: of the tracks whose every lower track is placed, the one
+    // pulled hardest down
+    let mut position = vec![usize::MAX; tracks];
+    for next in 0..tracks {
+        let ready = (0..tracks)
+            .filter(|&track| position[track] == usize::MAX && below[track].iter().all(|&lower| position[lower] != usize::MAX))
+            .max_by_key(|&track| (pull[track], std::cmp::Reverse(track)));
+        let Some(track) = ready else { return };
+        position[track] = next;
+    }
+    for segment in segments.iter_mut() {
+        segment.track = position[segment.track];
+    }
 }
 
 #[cfg(test)]

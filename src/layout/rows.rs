@@ -17,6 +17,9 @@ use crate::design::valid_name;
 use crate::error::{Error, Result};
 use crate::tech::Tech;
 
+/// Columns that a group's PMOS half may move right to avoid a cycle.
+const GROUP_SHIFTS: usize = 6;
+
 // -----------------------------------------------------------------------------
 // Cell description
 // -----------------------------------------------------------------------------
@@ -30,13 +33,16 @@ pub struct StripDevice {
 }
 
 /// One Activ with its gates in series from left to right. Every finger has
-/// the strip's width and length, in nm.
+/// the strip's width and length, in nm. Strips of a higher group start right
+/// of every strip of a lower group in both rows, so that the two halves of a
+/// circuit can be kept above each other.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Strip {
     pub w: i64,
     pub l: i64,
     pub left: String,
     pub devices: Vec<StripDevice>,
+    pub group: usize,
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -363,10 +369,69 @@ impl RowCell {
             channel: Channel::default(),
         };
         let mut end = 0;
-        for polarity in [Polarity::N, Polarity::P] {
-            let mut next = start;
-            let mut previous: Option<i64> = None;
-            for (_, index, slots) in rows.iter().filter(|(row, _, _)| *row == polarity) {
+        let groups = self.nmos.iter().chain(&self.pmos).map(|strip| strip.group).max().unwrap_or(0);
+
+        // Where each row goes on, and the Activ past the centre of its last column
+        let mut cursor: [(usize, Option<i64>); 2] = [(start, None), (start, None)];
+        for group in 0..=groups {
+            if group > 0 {
+                // A group starts clear of every strip before it, in both rows
+                let clear = cursor.iter().filter_map(|(next, previous)| previous.map(|before| next + frame.gap(before, before))).max();
+                if let Some(clear) = clear {
+                    cursor = [(clear, None), (clear, None)];
+                }
+            }
+
+            // The PMOS half moves right, a column at a time, until no column
+            // asks the channel for two opposite orders of its nets
+            let mut placed = None;
+            for offset in 0..=GROUP_SHIFTS {
+                let mut trial = plan.clone();
+                let mut trial_cursor = cursor;
+                trial_cursor[1].0 += offset;
+                let trial_end = self.place_group(&frame, &rows, group, &mut trial, &mut trial_cursor);
+                let demands = self.demands(&trial);
+                if route::cycle(&route::constraints(&demands)).is_none() || offset == GROUP_SHIFTS {
+                    placed = Some((trial, trial_cursor, trial_end));
+                    break;
+                }
+            }
+            if let Some((trial, trial_cursor, trial_end)) = placed {
+                plan = trial;
+                cursor = trial_cursor;
+                end = end.max(trial_end);
+            }
+        }
+        plan.columns = end + 1;
+        if feed_supply {
+            plan.supply_feed = Some(plan.columns);
+            plan.columns += 1;
+        }
+
+        let demands = self.demands(&plan);
+
+        // A net needs a track if it is a port or spans columns
+        let mut columns_of: BTreeMap<&str, BTreeSet<usize>> = BTreeMap::new();
+        for demand in &demands {
+            columns_of.entry(demand.net.as_str()).or_default().insert(demand.column);
+        }
+        let tracked: BTreeSet<String> = columns_of
+            .iter()
+            .filter(|(net, columns)| columns.len() > 1 || (self.ports.iter().any(|port| port == *net) && !self.is_rail(net)))
+            .map(|(net, _)| net.to_string())
+            .collect();
+        plan.channel = route::assign(&demands, &tracked, frame.metal2).map_err(|cycle| self.cycle_error(&plan, &cycle))?;
+        Ok(plan)
+    }
+
+    /// Places one group's strips from the cursor of each row, and returns the
+    /// last column used.
+    fn place_group(&self, frame: &Frame, rows: &[(Polarity, usize, Vec<Slot>)], group: usize, plan: &mut Plan, cursor: &mut [(usize, Option<i64>); 2]) -> usize {
+        let mut end = 0;
+        for (row, polarity) in [Polarity::N, Polarity::P].into_iter().enumerate() {
+            let (mut next, mut previous) = cursor[row];
+            let in_group = |strip: &usize| self.strips(polarity)[*strip].group == group;
+            for (_, index, slots) in rows.iter().filter(|(side, index, _)| *side == polarity && in_group(index)) {
                 let strip = &self.strips(polarity)[*index];
                 let step = frame.step(strip.l);
                 let extension = frame.extension(strip.l, step);
@@ -386,14 +451,13 @@ impl RowCell {
                 end = end.max(next);
                 previous = Some(extension);
             }
+            cursor[row] = (next, previous);
         }
-        plan.columns = end + 1;
-        if feed_supply {
-            plan.supply_feed = Some(plan.columns);
-            plan.columns += 1;
-        }
+        end
+    }
 
-        // Demands on the channel
+    /// Every terminal that enters the channel, with the rails' feeds.
+    fn demands(&self, plan: &Plan) -> Vec<Demand> {
         let mut demands = Vec::new();
         for (polarity, side) in [(Polarity::N, Side::Below), (Polarity::P, Side::Above)] {
             for (column, slot) in plan.slots(polarity) {
@@ -408,19 +472,7 @@ impl RowCell {
         if let Some(column) = plan.supply_feed {
             demands.push(Demand { column, side: Side::Above, net: self.supply.clone() });
         }
-
-        // A net needs a track if it is a port or spans columns
-        let mut columns_of: BTreeMap<&str, BTreeSet<usize>> = BTreeMap::new();
-        for demand in &demands {
-            columns_of.entry(demand.net.as_str()).or_default().insert(demand.column);
-        }
-        let tracked: BTreeSet<String> = columns_of
-            .iter()
-            .filter(|(net, columns)| columns.len() > 1 || (self.ports.iter().any(|port| port == *net) && !self.is_rail(net)))
-            .map(|(net, _)| net.to_string())
-            .collect();
-        plan.channel = route::assign(&demands, &tracked, frame.metal2).map_err(|cycle| self.cycle_error(&plan, &cycle))?;
-        Ok(plan)
+        demands
     }
 
     fn cycle_error(&self, plan: &Plan, cycle: &[Constraint]) -> Error {

@@ -32,7 +32,9 @@ pub const FIRST_ROLES: &[&str] = &[
     "bias_off",
     "converter_tail",
     "converter_pair",
-    "converter_mirror",
+    "converter_load",
+    "converter_output",
+    "converter_switch",
     "converter_off",
     "buffer_n",
     "buffer_p",
@@ -61,7 +63,9 @@ pub const CONTROL_ROLES: &[&str] = &["enable_n", "enable_p"];
 const PMOS_ROLES: &[&str] = &[
     "load",
     "reference",
-    "converter_mirror",
+    "converter_load",
+    "converter_output",
+    "converter_switch",
     "buffer_p",
     "driver_p",
     "data_p",
@@ -126,19 +130,26 @@ fn strip(prefix: &str, sizes: &Sizes, parts: &[Part]) -> Result<(Polarity, Strip
             right = next;
         }
     }
-    Ok((polarity, Strip { w: size.finger_width(), l: size.l, left: start.clone(), devices }))
+    Ok((polarity, Strip { w: size.finger_width(), l: size.l, left: start.clone(), devices, group: 0 }))
 }
 
-/// Row contents in order of placement, left to right.
+/// Row contents in order of placement, left to right. Each group of strips
+/// lies right of the group before it in both rows.
 #[derive(Default)]
 struct Rows {
     nmos: Vec<Strip>,
     pmos: Vec<Strip>,
+    group: usize,
 }
 
 impl Rows {
+    fn next_group(&mut self) {
+        self.group += 1;
+    }
+
     fn add(&mut self, prefix: &str, sizes: &Sizes, parts: &[Part]) -> Result<()> {
-        let (polarity, strip) = strip(prefix, sizes, parts)?;
+        let (polarity, mut strip) = strip(prefix, sizes, parts)?;
+        strip.group = self.group;
         match polarity {
             Polarity::N => self.nmos.push(strip),
             Polarity::P => self.pmos.push(strip),
@@ -152,15 +163,26 @@ impl Rows {
 // -----------------------------------------------------------------------------
 
 /// One CML latch: outputs op and on, data dp and dn, sensing while c is high.
-fn cml_latch(rows: &mut Rows, sizes: &Sizes, name: &str, clock: (&str, &str), data: (&str, &str)) -> Result<()> {
+/// The sense pair and the loads come first, or last where `facing_left` is
+/// false, so that the latch's outputs and inputs meet its neighbours.
+fn cml_latch(rows: &mut Rows, sizes: &Sizes, name: &str, clock: (&str, &str), data: (&str, &str), facing_left: bool) -> Result<()> {
+    rows.next_group();
     let net = |suffix: &str| format!("{name}_{suffix}");
     let (op, on, a, b, t) = (net("p"), net("n"), net("a"), net("b"), net("t"));
     let prefix = format!("{name}_");
+    let mut nmos: Vec<Vec<Part>> = vec![
+        vec![part("sense", &on, data.0, &a), part("sense", &op, data.1, &a)],
+        vec![part("latch", &on, &op, &b), part("latch", &op, &on, &b)],
+        vec![part("clock", &a, clock.0, &t), part("clock", &b, clock.1, &t)],
+        vec![part("tail", &t, "bias", GROUND)],
+    ];
+    if !facing_left {
+        nmos.reverse();
+    }
     rows.add(&prefix, sizes, &[part("load", &op, GROUND, SUPPLY), part("load", &on, GROUND, SUPPLY)])?;
-    rows.add(&prefix, sizes, &[part("sense", &on, data.0, &a), part("sense", &op, data.1, &a)])?;
-    rows.add(&prefix, sizes, &[part("latch", &on, &op, &b), part("latch", &op, &on, &b)])?;
-    rows.add(&prefix, sizes, &[part("clock", &a, clock.0, &t), part("clock", &b, clock.1, &t)])?;
-    rows.add(&prefix, sizes, &[part("tail", &t, "bias", GROUND)])?;
+    for parts in &nmos {
+        rows.add(&prefix, sizes, parts)?;
+    }
     Ok(())
 }
 
@@ -172,13 +194,18 @@ fn first_stage(rows: &mut Rows, sizes: &Sizes, output: &str) -> Result<()> {
     rows.add(prefix, sizes, &[part("bias_off", "bias", ENABLE_B, GROUND)])?;
 
     // Master senses while clk_p is high, slave while clk_n is high
-    cml_latch(rows, sizes, "s1m", (CLOCK_P, CLOCK_N), ("s1s_n", "s1s_p"))?;
-    cml_latch(rows, sizes, "s1s", (CLOCK_N, CLOCK_P), ("s1m_p", "s1m_n"))?;
+    cml_latch(rows, sizes, "s1m", (CLOCK_P, CLOCK_N), ("s1s_n", "s1s_p"), false)?;
+    cml_latch(rows, sizes, "s1s", (CLOCK_N, CLOCK_P), ("s1m_p", "s1m_n"), true)?;
 
-    // Converter to CMOS levels, held low while disabled
+    rows.next_group();
+
+    // Converter to CMOS levels. Its output is pulled low while disabled, and
+    // the switch then keeps the output PMOS from feeding the pull-down.
     rows.add(prefix, sizes, &[part("converter_tail", "s1_ct", "bias", GROUND)])?;
     rows.add(prefix, sizes, &[part("converter_pair", "s1_cm", "s1s_n", "s1_ct"), part("converter_pair", "s1_co", "s1s_p", "s1_ct")])?;
-    rows.add(prefix, sizes, &[part("converter_mirror", "s1_cm", "s1_cm", SUPPLY), part("converter_mirror", "s1_co", "s1_cm", SUPPLY)])?;
+    rows.add(prefix, sizes, &[part("converter_load", "s1_cm", ENABLE_B, SUPPLY)])?;
+    rows.add(prefix, sizes, &[part("converter_switch", "s1_ps", ENABLE_B, SUPPLY)])?;
+    rows.add(prefix, sizes, &[part("converter_output", "s1_co", "s1_cm", "s1_ps")])?;
     rows.add(prefix, sizes, &[part("converter_off", "s1_co", ENABLE_B, GROUND)])?;
     rows.add(prefix, sizes, &[part("buffer_n", "s1_cb", "s1_co", GROUND)])?;
     rows.add(prefix, sizes, &[part("buffer_p", "s1_cb", "s1_co", SUPPLY)])?;
@@ -189,6 +216,7 @@ fn first_stage(rows: &mut Rows, sizes: &Sizes, output: &str) -> Result<()> {
 
 /// A later stage clocked by `clock`, with its output on `output`.
 fn later_stage(rows: &mut Rows, sizes: &Sizes, index: u32, clock: &str, output: &str) -> Result<()> {
+    rows.next_group();
     let prefix = format!("s{index}_");
     let net = |suffix: &str| format!("s{index}_{suffix}");
     let (x, y, qb, na, nb, nc) = (net("x"), net("y"), net("qb"), net("na"), net("nb"), net("nc"));
