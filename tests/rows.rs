@@ -189,9 +189,50 @@ fn refused(file: &str, words: &[&str]) {
     }
 }
 
+/// Opposite orders at two aligned columns are undone by moving the PMOS half
+/// right; the gates of XMP1 and XMN2 then share a column and net.
+#[test]
+fn a_shift_undoes_a_cycle_of_aligned_rows() {
+    let out = build("rows_cycle_shift", "rows_cycle");
+    let library = GdsLibrary::load(out.join("gds/rows_cycle.gds")).expect("GDS");
+    assert_eq!(drawn_gates(&library, "rows_cycle").len(), 4);
+
+    // Gate centres over each row's Activ, left to right, lower row first
+    let activs = shapes_on(&library, "rows_cycle", ACTIV);
+    let polys = shapes_on(&library, "rows_cycle", GATPOLY);
+    let mut rows: Vec<(i64, Vec<i64>)> = activs
+        .iter()
+        .filter_map(|activ| {
+            let mut xs: Vec<i64> = polys.iter().filter(|p| p[1] < activ[1] && p[3] > activ[3]).map(|p| (p[0] + p[2]) / 2).collect();
+            xs.sort_unstable();
+            (!xs.is_empty()).then_some((activ[1], xs))
+        })
+        .collect();
+    rows.sort();
+    assert_eq!(rows.len(), 2, "{rows:?}");
+    assert_eq!(rows[0].1[1], rows[1].1[0], "XMN2 and XMP1 do not share a column: {rows:?}");
+}
+
+/// A strip of a higher group starts right of every strip of a lower group,
+/// in both rows.
+#[test]
+fn groups_start_right_of_the_groups_before_them() {
+    let out = build("rows_groups", "rows_groups");
+    let library = GdsLibrary::load(out.join("gds/rows_groups.gds")).expect("GDS");
+    let mut activs = shapes_on(&library, "rows_groups", ACTIV);
+    activs.retain(|activ| activ[3] - activ[1] == 600);
+    assert_eq!(activs.len(), 4, "{activs:?}");
+    activs.sort_by_key(|activ| activ[0]);
+    let (first, second) = activs.split_at(2);
+    let first_end = first.iter().map(|activ| activ[2]).max().unwrap();
+    assert!(second.iter().all(|activ| activ[0] > first_end), "{activs:?}");
+    let lows: Vec<i64> = second.iter().map(|activ| activ[0]).collect();
+    assert_eq!(lows[0], lows[1], "the second group's strips do not start together: {activs:?}");
+}
+
 #[test]
 fn bad_cells_are_refused_and_write_nothing() {
-    refused("rows_cycle.toml", &["rows_cycle.toml", "nets a and b", "column 1", "column 3", "XMN1", "XMP2"]);
+    refused("rows_cycle_every_shift.toml", &["rows_cycle_every_shift.toml", "cannot stack nets", "XMN4", "XMP1", "XMN6", "XMP3"]);
     refused("rows_unknown_port.toml", &["ports[2]", "'en' is used by no device"]);
     refused("rows_finger_narrow.toml", &["nmos[0].w", "295 nm", "Cnt.a", "Cnt.c"]);
     refused("rows_garbled.toml", &["rows_garbled.toml", "line 9"]);

@@ -277,6 +277,25 @@ mod tests {
     }
 
     #[test]
+    fn nets_entering_from_below_take_the_low_tracks() {
+        // Two overlapping nets and no constraint: the order follows their sides
+        let demands = [
+            demand(0, Side::Above, "top"),
+            demand(4, Side::Above, "top"),
+            demand(1, Side::Below, "low"),
+            demand(3, Side::Below, "low"),
+        ];
+        let tracked: BTreeSet<String> = ["top", "low"].iter().map(|n| n.to_string()).collect();
+        let channel = assign(&demands, &tracked, SPACING).unwrap();
+        assert!(channel.segment("low").unwrap().track < channel.segment("top").unwrap().track);
+
+        // A constraint outweighs the sides
+        let constrained = [demands.to_vec(), vec![demand(8, Side::Below, "top"), demand(8, Side::Above, "low")]].concat();
+        let channel = assign(&constrained, &tracked, SPACING).unwrap();
+        assert!(channel.segment("top").unwrap().track < channel.segment("low").unwrap().track);
+    }
+
+    #[test]
     fn short_segments_take_the_least_area() {
         let segment = segment_of("a", vec![2], SPACING);
         assert!(segment.x1 - segment.x0 >= 720);

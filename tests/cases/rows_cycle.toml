@@ -1,5 +1,5 @@
 # ==============================================================================
-# rows_cycle.toml    row cell whose channel cannot order a and b
+# rows_cycle.toml    row cell whose rows must be shifted to order a and b
 # ==============================================================================
 
 technology = "../../tech/sg13g2_lv.toml"
