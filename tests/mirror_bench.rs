@@ -9,28 +9,11 @@ mod common;
 use std::collections::BTreeMap;
 use std::process::Command;
 
-use common::{design_table, pllgen_ok, root, sized_table, table_members};
+use common::{bench_figures, design_table, pllgen_ok, root, sized_table, table_members};
 
 // -----------------------------------------------------------------------------
 // Inputs
 // -----------------------------------------------------------------------------
-
-/// The bench's figures at one corner, from signoff's "BENCH CORNER: a=1, b=2" line.
-fn bench_figures(output: &str, bench: &str, corner: &str) -> BTreeMap<String, f64> {
-    let prefix = format!("{bench} {corner}: ");
-    let line = output
-        .lines()
-        .find(|line| line.starts_with(&prefix))
-        .unwrap_or_else(|| panic!("no figures of {bench} at {corner} in: {output}"));
-    line[prefix.len()..]
-        .split(", ")
-        .map(|pair| {
-            let (name, value) = pair.split_once('=').unwrap_or_else(|| panic!("garbled figure {pair}"));
-            let value: f64 = value.parse().unwrap_or_else(|_| panic!("{name} is not a number: {value}"));
-            (name.to_string(), value)
-        })
-        .collect()
-}
 
 /// A kit mismatch constant, such as sg13g2_lv_nmos_delvto_mm.
 fn kit_constant(name: &str) -> f64 {

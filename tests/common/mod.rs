@@ -4,6 +4,7 @@
 
 #![allow(dead_code)]
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
@@ -79,6 +80,23 @@ pub fn labels_on(library: &GdsLibrary, layer: i16) -> Vec<(String, i64, i64)> {
         .filter_map(|element| match element {
             GdsElement::GdsTextElem(t) if t.layer == layer => Some((t.string.clone(), i64::from(t.xy.x), i64::from(t.xy.y))),
             _ => None,
+        })
+        .collect()
+}
+
+/// The bench's figures at one corner, from signoff's "BENCH CORNER: a=1, b=2" line.
+pub fn bench_figures(output: &str, bench: &str, corner: &str) -> BTreeMap<String, f64> {
+    let prefix = format!("{bench} {corner}: ");
+    let line = output
+        .lines()
+        .find(|line| line.starts_with(&prefix))
+        .unwrap_or_else(|| panic!("no figures of {bench} at {corner} in: {output}"));
+    line[prefix.len()..]
+        .split(", ")
+        .map(|pair| {
+            let (name, value) = pair.split_once('=').unwrap_or_else(|| panic!("garbled figure {pair}"));
+            let value: f64 = value.parse().unwrap_or_else(|_| panic!("{name} is not a number: {value}"));
+            (name.to_string(), value)
         })
         .collect()
 }

@@ -1,0 +1,175 @@
+// =============================================================================
+// divider_bench.rs    hand calculations against the divider bench at tt
+// =============================================================================
+// The divider is drawn into build/ and simulated by `signoff sim`, so this
+// test needs the signoff command, ngspice and the kit, and fails without them.
+
+mod common;
+
+use std::collections::BTreeMap;
+use std::process::Command;
+
+use common::{bench_figures, design_table, pllgen_ok, root};
+
+const OUT: &str = "build/signoff/lo_pll.sim.divider";
+const VDD: f64 = 1.2;
+const EPSILON_OX: f64 = 3.9 * 8.854e-12;
+
+// -----------------------------------------------------------------------------
+// Inputs
+// -----------------------------------------------------------------------------
+
+/// A SPICE value such as 1.36p or 0.5u.
+fn spice_value(text: &str) -> f64 {
+    let split = text.find(|c: char| c.is_ascii_alphabetic()).unwrap_or(text.len());
+    let (number, unit) = text.split_at(split);
+    let scale = match unit.chars().next().map(|c| c.to_ascii_lowercase()) {
+        None => 1.0,
+        Some('m') => 1e-3,
+        Some('u') => 1e-6,
+        Some('n') => 1e-9,
+        Some('p') => 1e-12,
+        Some('f') => 1e-15,
+        Some(other) => panic!("unknown unit {other} in {text}"),
+    };
+    number.parse::<f64>().unwrap_or_else(|_| panic!("{text} is no number")) * scale
+}
+
+/// The kit's oxide thickness, overlap length after extraction, and bottom and
+/// sidewall junction capacitance of one device, from its model card.
+struct Card {
+    cox: f64,
+    overlap: f64,
+    bottom: f64,
+    sidewall: f64,
+}
+
+fn card(device: &str) -> Card {
+    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    let path = format!("{pdk}/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{path}: {error}"));
+    let start = text.find(&format!(".model {device}_psp ")).unwrap_or_else(|| panic!("{device} has no card"));
+    let card = &text[start..];
+    let card = &card[..card[1..].find(".model").map_or(card.len(), |end| end + 1)];
+    let field = |name: &str| -> String {
+        let at = card.find(&format!(" {name} ")).unwrap_or_else(|| panic!("{device}: no {name}"));
+        let value = card[at..].split('=').nth(1).unwrap().trim_start();
+        let value = value.strip_prefix('\'').map_or_else(|| value.split_whitespace().next().unwrap(), |quoted| quoted.split('\'').next().unwrap());
+        value.to_string()
+    };
+    let leading = |name: &str| field(name).split('*').next().unwrap().trim().parse::<f64>().unwrap();
+
+    // lov = 'A -((1-pre_layout)*B )', with pre_layout = 0 after extraction
+    let lov = field("lov");
+    let drawn: f64 = lov.split(" -(").next().unwrap().trim().parse().unwrap_or_else(|_| panic!("{device}: garbled lov {lov}"));
+    let less: f64 = lov.split('*').nth(1).unwrap().trim().trim_end_matches(')').trim().parse().unwrap();
+    Card { cox: EPSILON_OX / leading("toxo"), overlap: drawn - less, bottom: leading("cjorbot"), sidewall: leading("cjorsti") }
+}
+
+// -----------------------------------------------------------------------------
+// Hand calculation of the switched capacitance
+// -----------------------------------------------------------------------------
+// Each net carries its wiring, the gates on it (Cox W L and two overlaps) and
+// the junctions of the diffusions on it at zero bias (area and perimeter).
+
+fn net_capacitance(netlist: &str) -> BTreeMap<String, f64> {
+    let cards = [("nmos", card("sg13g2_lv_nmos")), ("pmos", card("sg13g2_lv_pmos"))];
+    let mut capacitance: BTreeMap<String, f64> = BTreeMap::new();
+    for line in netlist.lines() {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if fields.len() >= 4 && fields[0].starts_with(['C', 'c']) {
+            let value = spice_value(fields[3]);
+            *capacitance.entry(fields[1].to_string()).or_default() += value;
+            *capacitance.entry(fields[2].to_string()).or_default() += value;
+        }
+        if fields.len() > 5 && fields[0].starts_with('X') && fields[5].starts_with("sg13_lv_") {
+            let (_, card) = cards.iter().find(|(kind, _)| fields[5].ends_with(kind)).expect("a known device");
+            let parameters: BTreeMap<&str, f64> =
+                fields[6..].iter().filter_map(|pair| pair.split_once('=')).filter(|(key, _)| *key != "pre_layout").map(|(key, value)| (key, spice_value(value))).collect();
+            let (w, l) = (parameters["w"], parameters["l"]);
+            *capacitance.entry(fields[2].to_string()).or_default() += card.cox * w * (l + 2.0 * card.overlap);
+            for (net, area, perimeter) in [(fields[1], "ad", "pd"), (fields[3], "as", "ps")] {
+                *capacitance.entry(net.to_string()).or_default() += card.bottom * parameters[area] + card.sidewall * parameters[perimeter];
+            }
+        }
+    }
+    capacitance
+}
+
+/// C V f of every CMOS net: each of a later stage's nets makes one full swing
+/// an output period of that stage, and so do the first stage's converter
+/// output and its two inverters. The CML nets are fed by the bias, which the
+/// bench's static current holds.
+fn dynamic_current(capacitance: &BTreeMap<String, f64>, modulus: u32, input_hz: f64) -> f64 {
+    let stages = modulus.trailing_zeros();
+    let mut switched: Vec<(String, f64)> = ["s1_co", "s1_cb"].iter().map(|net| (net.to_string(), input_hz / 2.0)).collect();
+    for stage in 1..=stages {
+        let rate = input_hz / f64::from(1u32 << stage);
+        let output = if stage == stages { "div".to_string() } else { format!("s{stage}_q") };
+        switched.push((output, rate));
+        if stage > 1 {
+            switched.extend(["x", "y", "qb"].iter().map(|net| (format!("s{stage}_{net}"), rate)));
+        }
+    }
+    switched
+        .iter()
+        .map(|(net, rate)| capacitance.get(net).unwrap_or_else(|| panic!("the extracted divider has no net {net}")) * VDD * rate)
+        .sum()
+}
+
+fn simulate() -> (BTreeMap<String, f64>, String) {
+    pllgen_ok(&["layout", "designs/lo_pll.toml"], &root());
+    let result = Command::new("signoff")
+        .args(["sim", "signoff/lo_pll.toml", "divider", "--corner", "tt"])
+        .current_dir(root())
+        .output()
+        .expect("the signoff command runs");
+    let output = String::from_utf8_lossy(&result.stdout).to_string() + &String::from_utf8_lossy(&result.stderr);
+    assert!(result.status.success(), "{output}");
+    let netlist = std::fs::read_to_string(root().join(OUT).join("netlists/divider.spice")).expect("extracted divider");
+    (bench_figures(&output, "divider", "tt"), netlist)
+}
+
+// -----------------------------------------------------------------------------
+// Checks
+// -----------------------------------------------------------------------------
+
+#[test]
+fn divider_bench_matches_hand_calculations() {
+    let modulus = design_table("loop")["modulus"].as_integer().unwrap() as u32;
+    let (figures, netlist) = simulate();
+
+    // Output frequency from the edges against the input over the modulus
+    let hand_mhz = figures["input_ghz"] * 1e3 / f64::from(modulus);
+    let error = (figures["output_mhz"] - hand_mhz).abs() / hand_mhz;
+    println!("output: bench {:.4} MHz, hand {hand_mhz:.4} MHz", figures["output_mhz"]);
+    assert!(error <= 1e-3, "output {} MHz against {hand_mhz} MHz", figures["output_mhz"]);
+
+    // Supply current above the bias against C V f of the switched nets
+    let capacitance = net_capacitance(&netlist);
+    let hand_ua = dynamic_current(&capacitance, modulus, figures["input_ghz"] * 1e9) * 1e6;
+    let bench_ua = figures["supply_ma"] * 1e3 - figures["static_ua"];
+    println!("dynamic supply: bench {bench_ua:.1} uA, hand {hand_ua:.1} uA (static {:.1} uA)", figures["static_ua"]);
+    assert!(bench_ua / hand_ua <= 1.5 && hand_ua / bench_ua <= 1.5, "{bench_ua:.1} uA against {hand_ua:.1} uA");
+}
+
+#[test]
+fn hand_calculation_counts_one_gate_and_one_junction() {
+    // One NMOS of 1 um by 0.13 um, its gate alone on net g and its drain alone on d
+    let netlist = "X0 d g s vss sg13_lv_nmos ad=0.5p pd=3u as=0 ps=0 w=1u l=0.13u pre_layout=0\nC1 d vss 1f\n";
+    let card = card("sg13g2_lv_nmos");
+    let capacitance = net_capacitance(netlist);
+    let gate = card.cox * 1e-6 * (0.13e-6 + 2.0 * card.overlap);
+    assert!((capacitance["g"] - gate).abs() < 1e-20);
+    let drain = 1e-15 + card.bottom * 0.5e-12 + card.sidewall * 3e-6;
+    assert!((capacitance["d"] - drain).abs() < 1e-20);
+
+    // About 15 fF/um2 for 2.24 nm of oxide
+    assert!(card.cox > 0.014 && card.cox < 0.017, "{}", card.cox);
+}
+
+#[test]
+fn missing_nets_fail() {
+    let capacitance: BTreeMap<String, f64> = [("s1_co".to_string(), 1e-15)].into_iter().collect();
+    assert!(std::panic::catch_unwind(|| dynamic_current(&capacitance, 32, 3.5e9)).is_err());
+}
