@@ -40,7 +40,7 @@ LATENCY = 1e-9             # s, allowance for the delay from clk_p to div
 
 SKIPPED_EDGES = 1          # output edges after enable before the measured periods
 MEASURED_PERIODS = 4
-CURRENT_SKIPPED = 2        # output edges after enable before the current's window
+CURRENT_SKIPPED = 3        # output periods after enable before the current's window
 CURRENT_PERIODS = 2
 PERIOD_TOLERANCE = 0.01    # relative error of the clock's mean period
 SWING_TOLERANCE = 0.1      # fraction of vdd that the clock may miss at each rail
@@ -253,19 +253,19 @@ def mean_between(times, values, start, end):
     return area / (end - start)
 
 
-def supply_window(output_edges):
-    """Start and end of the current's window, which opens at the third output
-    edge after enable."""
-    periods = output_periods(output_edges, CURRENT_SKIPPED, CURRENT_PERIODS)
-    if len(periods) < CURRENT_PERIODS:
-        raise BenchError(f"{len(periods)} whole output periods for the supply current, not {CURRENT_PERIODS}")
-    return periods[0][0], periods[-1][1]
+def supply_window(frequency, modulus):
+    """Start and end of the current's window: two output periods from the
+    third after enable. A whole number of output periods gives the same mean
+    wherever the output's phase falls."""
+    period = modulus / frequency
+    start = ENABLE_TIME + CURRENT_SKIPPED * period
+    return start, start + CURRENT_PERIODS * period
 
 
-def supply_current(times, current, output_edges):
+def supply_current(times, current, frequency, modulus):
     """Mean current that the divider draws from its supply, in A. vdivider's
     branch current is negative while it delivers current."""
-    drawn = -mean_between(times, current, *supply_window(output_edges))
+    drawn = -mean_between(times, current, *supply_window(frequency, modulus))
     if drawn <= 0:
         raise BenchError(f"the divider draws {drawn:.4e} A from its supply")
     return drawn
@@ -358,15 +358,16 @@ class Bench:
         return True
 
     def supply(self):
-        waves, times, clock_edges, output_edges, current = self.transient("supply", INPUT_GHZ * 1e9)
+        """The current at the input frequency, and the output frequency where
+        the divider divides exactly there; f_max says where it does not."""
+        frequency = INPUT_GHZ * 1e9
+        waves, times, clock_edges, output_edges, current = self.transient("supply", frequency)
+        figures = {"supply_ma": supply_current(times, current, frequency, self.modulus) * 1e3, "input_ghz": INPUT_GHZ}
         fault = division_fault(clock_edges, output_edges, self.modulus)
         if fault:
-            raise BenchError(f"the divider does not divide at {INPUT_GHZ} GHz: {fault}; see {waves}")
-        figures = {
-            "supply_ma": supply_current(times, current, output_edges) * 1e3,
-            "output_mhz": output_frequency(output_edges) / 1e6,
-            "input_ghz": INPUT_GHZ,
-        }
+            print(f"divider.py: the divider does not divide at {INPUT_GHZ} GHz: {fault}; see {waves}", file=sys.stderr)
+            return figures
+        figures["output_mhz"] = output_frequency(output_edges) / 1e6
         waves.unlink()
         return figures
 

@@ -342,16 +342,18 @@ class Search(unittest.TestCase):
 # ------------------------------------------------------------------------------
 
 class Currents(unittest.TestCase):
-    # Output edges after enable at 1 to 6 ns put the window from 3 to 5 ns.
-    # There the current ramps from -0.5 mA to -1 mA by 3.1 ns, holds -1 mA to
-    # 4 ns and steps to -3 mA: (0.075 + 0.9 + 3) pC over 2 ns is 1.9875 mA.
-    TIMES = [0.0, 2.9e-9, 3.1e-9, 4.0e-9, 4.0e-9, 5.0e-9, 6.0e-9]
+    # One output period of 32 input periods is 1 ns at 32 GHz, so the window
+    # runs from 3.5 to 5.5 ns. There the current ramps from -0.5 mA to -1 mA
+    # by 3.6 ns, holds -1 mA to 4.5 ns and steps to -3 mA: (0.075 + 0.9 + 3) pC
+    # over 2 ns is 1.9875 mA.
+    TIMES = [0.0, 3.4e-9, 3.6e-9, 4.5e-9, 4.5e-9, 5.5e-9, 6.5e-9]
     CURRENT = [0.0, 0.0, -1e-3, -1e-3, -3e-3, -3e-3, 0.0]
-    EDGES = [0.3e-9, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9]
 
     def test_mean_over_whole_periods_against_a_hand_calculation(self):
-        self.assertEqual(divider.supply_window(self.EDGES), (3e-9, 5e-9))
-        drawn = divider.supply_current(self.TIMES, self.CURRENT, self.EDGES)
+        start, end = divider.supply_window(32e9, 32)
+        self.assertAlmostEqual(start, 3.5e-9, delta=1e-21)
+        self.assertAlmostEqual(end, 5.5e-9, delta=1e-21)
+        drawn = divider.supply_current(self.TIMES, self.CURRENT, 32e9, 32)
         self.assertAlmostEqual(drawn, 1.9875e-3, delta=1e-12)
 
     def test_mean_of_a_constant_and_a_ramp(self):
@@ -363,14 +365,14 @@ class Currents(unittest.TestCase):
             with self.subTest(start=start, end=end), self.assertRaises(BenchError):
                 divider.mean_between([0, 1, 2], [1.0, 1.0, 1.0], start, end)
 
-    def test_too_few_output_edges_for_the_window_fail(self):
+    def test_a_run_too_short_for_the_window_fails(self):
         with self.assertRaises(BenchError):
-            divider.supply_current(self.TIMES, self.CURRENT, self.EDGES[:5])
+            divider.supply_current(self.TIMES[:5], self.CURRENT[:5], 32e9, 32)
 
     def test_a_supply_that_draws_nothing_fails(self):
         for current in [[0.0] * 7, [1e-3] * 7]:
             with self.subTest(current=current), self.assertRaises(BenchError):
-                divider.supply_current(self.TIMES, current, self.EDGES)
+                divider.supply_current(self.TIMES, current, 32e9, 32)
 
     def test_larger_parked_current_in_either_order(self):
         for high, low, larger in [(-2e-9, -1e-9, 2e-3), (-1e-9, -2e-9, 2e-3), (3e-9, -5e-9, 5e-3)]:
@@ -442,14 +444,15 @@ class Driver(unittest.TestCase):
     def test_top_and_bottom_of_the_search_are_said(self):
         self.assertEqual(self.run_driver(20.0)["f_max_ghz"], divider.TOP_GHZ)
         self.assertIn("top of the search", self.said)
-        with self.assertRaises(BenchError):
-            self.run_driver(1.0)
-        self.assertEqual(self.printed, "f_max_ghz = 0\n")
+        self.assertEqual(self.run_driver(1.0)["f_max_ghz"], 0.0)
         self.assertIn("bottom of the search", self.said)
 
-    def test_no_exact_division_at_the_input_frequency_fails(self):
-        with self.assertRaises(BenchError):
-            self.run_driver(3.0)
+    def test_supply_without_exact_division_is_still_measured(self):
+        figures = self.run_driver(3.0)
+        self.assertLess(figures["f_max_ghz"], 3.0)
+        self.assertIn("supply_ma", figures)
+        self.assertNotIn("output_mhz", figures)
+        self.assertIn("does not divide at 3.5 GHz", self.said)
 
     def test_failed_runs_fail(self):
         for mode in ["exit", "error", "silent", "short", "flat"]:
