@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO divider ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 78.395 BY 12.78 ;
+    SIZE 72.655 BY 12.99 ;
     PIN clk_p 
         DIRECTION INOUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 9.32 6.155 22.73 6.355 ; 
+                RECT 1.12 4.075 23.55 4.275 ; 
         END 
     END clk_p 
     PIN clk_n 
@@ -17,7 +17,7 @@ MACRO divider ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 10.14 6.625 21.91 6.825 ; 
+                RECT 1.94 3.605 22.73 3.805 ; 
         END 
     END clk_n 
     PIN enable 
@@ -25,7 +25,7 @@ MACRO divider ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 1.12 3.335 76.03 3.535 ; 
+                RECT 19.16 5.955 70.29 6.155 ; 
         END 
     END enable 
     PIN div 
@@ -33,7 +33,7 @@ MACRO divider ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 77.37 2.865 78.09 3.065 ; 
+                RECT 71.63 2.665 72.35 2.865 ; 
         END 
     END div 
     PIN vdd 
@@ -41,7 +41,7 @@ MACRO divider ;
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.24 12.24 78.14 12.54 ; 
+                RECT 0.24 12.45 72.4 12.75 ; 
         END 
     END vdd 
     PIN vss 
@@ -49,59 +49,57 @@ MACRO divider ;
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.24 0.03 78.14 0.33 ; 
+                RECT 0.24 0.03 72.4 0.33 ; 
         END 
     END vss 
     OBS 
         LAYER Metal1 ;
-            RECT 0.34 0.33 78.04 12.24 ; 
+            RECT 0.34 0.33 72.3 12.45 ; 
         LAYER Metal2 ;
-            RECT 2.76 2.865 29.29 3.065 ; 
-            RECT 38.43 2.865 40.77 3.065 ; 
-            RECT 42.53 2.865 45.28 3.065 ; 
-            RECT 48.68 2.865 51.02 3.065 ; 
-            RECT 52.78 2.865 55.53 3.065 ; 
-            RECT 58.93 2.865 61.27 3.065 ; 
-            RECT 63.03 2.865 65.78 3.065 ; 
-            RECT 69.18 2.865 71.52 3.065 ; 
-            RECT 73.28 2.865 76.03 3.065 ; 
-            RECT 1.53 3.805 33.39 4.005 ; 
-            RECT 38.84 3.805 39.95 4.005 ; 
-            RECT 49.09 3.805 50.2 4.005 ; 
-            RECT 59.34 3.805 60.45 4.005 ; 
-            RECT 68.77 3.805 77.67 4.005 ; 
-            RECT 5.63 4.275 16.99 4.475 ; 
-            RECT 19.57 4.275 23.14 4.475 ; 
-            RECT 27.77 4.275 31.34 4.475 ; 
-            RECT 31.87 4.275 35.03 4.475 ; 
-            RECT 39.25 4.275 42 4.475 ; 
-            RECT 49.5 4.275 52.25 4.475 ; 
-            RECT 59.75 4.275 62.5 4.475 ; 
-            RECT 69.59 4.275 70.7 4.475 ; 
-            RECT 6.45 4.745 10.02 4.945 ; 
-            RECT 10.55 4.745 12.48 4.945 ; 
-            RECT 14.24 4.745 30.93 4.945 ; 
-            RECT 33.51 4.745 36.67 4.945 ; 
-            RECT 70 4.745 72.75 4.945 ; 
-            RECT 7.27 5.215 17.81 5.415 ; 
-            RECT 22.03 5.215 26.42 5.415 ; 
-            RECT 29.41 5.215 31.34 5.415 ; 
-            RECT 70.82 5.215 75.62 5.415 ; 
-            RECT 8.91 5.685 14.94 5.885 ; 
-            RECT 17.11 5.685 21.5 5.885 ; 
-            RECT 67.13 5.685 73.98 5.885 ; 
-            RECT 58.52 6.155 67.42 6.355 ; 
-            RECT 60.57 6.625 65.37 6.825 ; 
-            RECT 15.06 7.095 31.75 7.295 ; 
-            RECT 56.88 7.095 63.73 7.295 ; 
-            RECT 0.3 7.565 18.22 7.765 ; 
-            RECT 27.77 7.565 31.75 7.765 ; 
-            RECT 48.27 7.565 57.17 7.765 ; 
-            RECT 50.32 8.035 55.12 8.235 ; 
-            RECT 46.63 8.505 53.48 8.705 ; 
-            RECT 38.02 8.975 46.92 9.175 ; 
-            RECT 40.07 9.445 44.87 9.645 ; 
-            RECT 35.15 9.915 43.23 10.115 ; 
+            RECT 0.71 2.665 9.2 2.865 ; 
+            RECT 11.37 2.665 22.32 2.865 ; 
+            RECT 22.85 2.665 25.6 2.865 ; 
+            RECT 32.69 2.665 35.03 2.865 ; 
+            RECT 36.79 2.665 39.54 2.865 ; 
+            RECT 42.94 2.665 45.28 2.865 ; 
+            RECT 47.04 2.665 49.79 2.865 ; 
+            RECT 53.19 2.665 55.53 2.865 ; 
+            RECT 57.29 2.665 60.04 2.865 ; 
+            RECT 63.44 2.665 65.78 2.865 ; 
+            RECT 67.54 2.665 70.29 2.865 ; 
+            RECT 33.1 4.075 34.21 4.275 ; 
+            RECT 43.35 4.075 44.46 4.275 ; 
+            RECT 53.6 4.075 54.71 4.275 ; 
+            RECT 63.03 4.075 71.93 4.275 ; 
+            RECT 1.53 3.135 4.28 3.335 ; 
+            RECT 5.63 3.135 12.07 3.335 ; 
+            RECT 13.83 3.135 23.96 3.335 ; 
+            RECT 33.51 3.135 36.26 3.335 ; 
+            RECT 43.76 3.135 46.51 3.335 ; 
+            RECT 54.01 3.135 56.76 3.335 ; 
+            RECT 63.85 3.135 64.96 3.335 ; 
+            RECT 64.26 3.605 67.01 3.805 ; 
+            RECT 2.35 4.545 6.74 4.745 ; 
+            RECT 8.5 4.545 16.17 4.745 ; 
+            RECT 17.11 4.545 21.09 4.745 ; 
+            RECT 65.08 4.545 69.88 4.745 ; 
+            RECT 3.58 5.015 29.7 5.215 ; 
+            RECT 61.39 5.015 68.24 5.215 ; 
+            RECT 6.04 5.485 11.25 5.685 ; 
+            RECT 15.88 5.485 31.34 5.685 ; 
+            RECT 52.78 5.485 61.68 5.685 ; 
+            RECT 9.32 5.955 16.99 6.155 ; 
+            RECT 0.3 6.425 14.53 6.625 ; 
+            RECT 16.29 6.425 19.04 6.625 ; 
+            RECT 54.83 6.425 59.63 6.625 ; 
+            RECT 15.47 6.895 17.81 7.095 ; 
+            RECT 51.14 6.895 57.99 7.095 ; 
+            RECT 42.53 7.365 51.43 7.565 ; 
+            RECT 44.58 7.835 49.38 8.035 ; 
+            RECT 40.89 8.305 47.74 8.505 ; 
+            RECT 32.28 8.775 41.18 8.975 ; 
+            RECT 34.33 9.245 39.13 9.445 ; 
+            RECT 21.21 9.715 37.49 9.915 ; 
     END 
 END divider 
 END LIBRARY 

@@ -32,10 +32,9 @@ diode            = { w = "0.4 um",  l = "0.5 um" }
 bias_off         = { w = "0.3 um",  l = "0.13 um" }
 converter_tail   = { w = "1 um",    l = "0.5 um" }
 converter_pair   = { w = "1 um",    l = "0.13 um" }
-converter_mirror = { w = "1 um",    l = "0.13 um" }
-converter_off    = { w = "0.3 um",  l = "0.13 um" }
-buffer_n         = { w = "0.5 um",  l = "0.13 um" }
-buffer_p         = { w = "1 um",    l = "0.13 um" }
+converter_load   = { w = "0.4 um",  l = "0.2 um" }
+converter_output = { w = "1 um",    l = "0.13 um" }
+converter_hold   = { w = "0.3 um",  l = "0.13 um" }
 driver_n         = { w = "0.6 um",  l = "0.13 um" }
 driver_p         = { w = "1 um",    l = "0.13 um" }
 

@@ -5,9 +5,9 @@
 // own PMOS-fed bias and a converter to CMOS levels. Every later stage is a
 // true-single-phase-clock flip-flop whose inverted output feeds its own data
 // input. While enable is low the bias is off, the CML outputs sit at vdd on
-// their loads, the converter's output is pulled to vss, so every later stage
-// sees a low clock, and each one's output node is held high by its hold
-// device.
+// their loads, the converter's output is held at vdd and its driver pulls
+// the first stage's output to vss, so every later stage sees a low clock,
+// and each one's output node is held high by its hold device.
 
 use crate::design::divider::{DividerSpec, Sizes};
 use crate::error::{Error, Result};
@@ -34,10 +34,7 @@ pub const FIRST_ROLES: &[&str] = &[
     "converter_pair",
     "converter_load",
     "converter_output",
-    "converter_switch",
-    "converter_off",
-    "buffer_n",
-    "buffer_p",
+    "converter_hold",
     "driver_n",
     "driver_p",
 ];
@@ -65,8 +62,7 @@ const PMOS_ROLES: &[&str] = &[
     "reference",
     "converter_load",
     "converter_output",
-    "converter_switch",
-    "buffer_p",
+    "converter_hold",
     "driver_p",
     "data_p",
     "clock_p",
@@ -162,55 +158,95 @@ impl Rows {
 // Stages
 // -----------------------------------------------------------------------------
 
-/// One CML latch: outputs op and on, data dp and dn, sensing while c is high.
-/// The sense pair and the loads come first, or last where `facing_left` is
-/// false, so that the latch's outputs and inputs meet its neighbours.
-fn cml_latch(rows: &mut Rows, sizes: &Sizes, name: &str, clock: (&str, &str), data: (&str, &str), facing_left: bool) -> Result<()> {
-    rows.next_group();
-    let net = |suffix: &str| format!("{name}_{suffix}");
-    let (op, on, a, b, t) = (net("p"), net("n"), net("a"), net("b"), net("t"));
-    let prefix = format!("{name}_");
-    let mut nmos: Vec<Vec<Part>> = vec![
-        vec![part("sense", &on, data.0, &a), part("sense", &op, data.1, &a)],
-        vec![part("latch", &on, &op, &b), part("latch", &op, &on, &b)],
-        vec![part("clock", &a, clock.0, &t), part("clock", &b, clock.1, &t)],
-        vec![part("tail", &t, "bias", GROUND)],
-    ];
-    if !facing_left {
-        nmos.reverse();
+/// Nets of one CML latch: outputs, the sources of its two pairs and its tail.
+struct Latch {
+    name: String,
+    op: String,
+    on: String,
+    a: String,
+    b: String,
+    t: String,
+}
+
+impl Latch {
+    fn new(name: &str) -> Latch {
+        let net = |suffix: &str| format!("{name}_{suffix}");
+        Latch { name: name.to_string(), op: net("p"), on: net("n"), a: net("a"), b: net("b"), t: net("t") }
     }
-    rows.add(&prefix, sizes, &[part("load", &op, GROUND, SUPPLY), part("load", &on, GROUND, SUPPLY)])?;
-    for parts in &nmos {
-        rows.add(&prefix, sizes, parts)?;
+
+    fn prefix(&self) -> String {
+        format!("{}_", self.name)
     }
-    Ok(())
+
+    /// Clock pair and tail, which may lie away from the other pairs since
+    /// loading their nets costs little speed
+    fn switch(&self, rows: &mut Rows, sizes: &Sizes, clock: (&str, &str)) -> Result<()> {
+        let prefix = self.prefix();
+        rows.add(&prefix, sizes, &[part("clock", &self.a, clock.0, &self.t), part("clock", &self.b, clock.1, &self.t)])?;
+        rows.add(&prefix, sizes, &[part("tail", &self.t, "bias", GROUND)])
+    }
+
+    /// Latch pair under its loads, which share its drain columns
+    fn latch(&self, rows: &mut Rows, sizes: &Sizes, facing_left: bool) -> Result<()> {
+        let prefix = self.prefix();
+        let (op, on, b) = (&self.op, &self.on, &self.b);
+        let mut latch = vec![part("latch", on, op, b), part("latch", op, on, b)];
+        let mut loads = vec![part("load", on, GROUND, SUPPLY), part("load", op, GROUND, SUPPLY)];
+        if !facing_left {
+            latch.reverse();
+            loads.reverse();
+        }
+        rows.add(&prefix, sizes, &latch)?;
+        rows.add(&prefix, sizes, &loads)
+    }
+
+    /// Sense pair, with the gate of `data.0` outermost where `facing_left`
+    fn sense(&self, rows: &mut Rows, sizes: &Sizes, data: (&str, &str), facing_left: bool) -> Result<()> {
+        let prefix = self.prefix();
+        let mut sense = vec![part("sense", &self.on, data.0, &self.a), part("sense", &self.op, data.1, &self.a)];
+        if facing_left {
+            sense.reverse();
+        }
+        rows.add(&prefix, sizes, &sense)
+    }
 }
 
 /// The first stage, with its CMOS output on `output`.
 fn first_stage(rows: &mut Rows, sizes: &Sizes, output: &str) -> Result<()> {
     let prefix = "s1_";
-    rows.add(prefix, sizes, &[part("reference", "bias", ENABLE_B, SUPPLY)])?;
+
+    // Master senses while clk_p is high, slave while clk_n is high. The
+    // sense pairs meet in the middle with each latch pair outside them, so
+    // that the four outputs stay short.
+    let (master, slave) = (Latch::new("s1m"), Latch::new("s1s"));
+    master.switch(rows, sizes, (CLOCK_P, CLOCK_N))?;
+    rows.next_group();
+    master.latch(rows, sizes, false)?;
+    master.sense(rows, sizes, (&slave.on, &slave.op), false)?;
+    rows.next_group();
+    slave.sense(rows, sizes, (&master.op, &master.on), true)?;
+    rows.next_group();
+    slave.latch(rows, sizes, true)?;
+
+    // Converter to CMOS levels beside the slave, a pair into a resistive
+    // load whose drop turns on the output PMOS. While disabled the hold
+    // device keeps the converter's output high, so the driver holds the
+    // first later stage's clock low.
+    rows.next_group();
+    rows.add(prefix, sizes, &[part("converter_pair", "s1_cm", &slave.on, "s1_ct"), part("converter_pair", "s1_co", &slave.op, "s1_ct")])?;
+    rows.add(prefix, sizes, &[part("converter_tail", "s1_ct", "bias", GROUND)])?;
+    rows.add(prefix, sizes, &[part("driver_n", output, "s1_co", GROUND)])?;
+    rows.add(prefix, sizes, &[part("converter_load", "s1_cm", ENABLE_B, SUPPLY)])?;
+    rows.add(prefix, sizes, &[part("converter_output", "s1_co", "s1_cm", SUPPLY)])?;
+    rows.add(prefix, sizes, &[part("converter_hold", "s1_co", ENABLE, SUPPLY)])?;
+    rows.add(prefix, sizes, &[part("driver_p", output, "s1_co", SUPPLY)])?;
+
+    // Slave's clock pair and tail, and the bias
+    rows.next_group();
+    slave.switch(rows, sizes, (CLOCK_N, CLOCK_P))?;
     rows.add(prefix, sizes, &[part("diode", "bias", "bias", GROUND)])?;
     rows.add(prefix, sizes, &[part("bias_off", "bias", ENABLE_B, GROUND)])?;
-
-    // Master senses while clk_p is high, slave while clk_n is high
-    cml_latch(rows, sizes, "s1m", (CLOCK_P, CLOCK_N), ("s1s_n", "s1s_p"), false)?;
-    cml_latch(rows, sizes, "s1s", (CLOCK_N, CLOCK_P), ("s1m_p", "s1m_n"), true)?;
-
-    rows.next_group();
-
-    // Converter to CMOS levels. Its output is pulled low while disabled, and
-    // the switch then keeps the output PMOS from feeding the pull-down.
-    rows.add(prefix, sizes, &[part("converter_tail", "s1_ct", "bias", GROUND)])?;
-    rows.add(prefix, sizes, &[part("converter_pair", "s1_cm", "s1s_n", "s1_ct"), part("converter_pair", "s1_co", "s1s_p", "s1_ct")])?;
-    rows.add(prefix, sizes, &[part("converter_load", "s1_cm", ENABLE_B, SUPPLY)])?;
-    rows.add(prefix, sizes, &[part("converter_switch", "s1_ps", ENABLE_B, SUPPLY)])?;
-    rows.add(prefix, sizes, &[part("converter_output", "s1_co", "s1_cm", "s1_ps")])?;
-    rows.add(prefix, sizes, &[part("converter_off", "s1_co", ENABLE_B, GROUND)])?;
-    rows.add(prefix, sizes, &[part("buffer_n", "s1_cb", "s1_co", GROUND)])?;
-    rows.add(prefix, sizes, &[part("buffer_p", "s1_cb", "s1_co", SUPPLY)])?;
-    rows.add(prefix, sizes, &[part("driver_n", output, "s1_cb", GROUND)])?;
-    rows.add(prefix, sizes, &[part("driver_p", output, "s1_cb", SUPPLY)])?;
+    rows.add(prefix, sizes, &[part("reference", "bias", ENABLE_B, SUPPLY)])?;
     Ok(())
 }
 
@@ -256,12 +292,15 @@ pub struct Divider {
 impl Divider {
     pub fn plan(spec: &DividerSpec) -> Result<Divider> {
         let mut rows = Rows::default();
-        rows.add("", &spec.control, &[part("enable_n", ENABLE_B, ENABLE, GROUND)])?;
-        rows.add("", &spec.control, &[part("enable_p", ENABLE_B, ENABLE, SUPPLY)])?;
-
         let stages = spec.stages();
         let output = |index: u32| if index == stages { OUTPUT.to_string() } else { format!("s{index}_q") };
         first_stage(&mut rows, &spec.first, &output(1))?;
+
+        // The enable inverter sits between the first stage and the rest, so
+        // that neither enable nor its complement runs past the CML latches
+        rows.next_group();
+        rows.add("", &spec.control, &[part("enable_n", ENABLE_B, ENABLE, GROUND)])?;
+        rows.add("", &spec.control, &[part("enable_p", ENABLE_B, ENABLE, SUPPLY)])?;
         for index in 2..=stages {
             later_stage(&mut rows, &spec.later, index, &output(index - 1), &output(index))?;
         }
