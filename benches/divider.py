@@ -29,6 +29,7 @@ BOTTOM_GHZ = 2.0
 TOP_GHZ = 12.0
 STEPS = 7                  # bisection steps between the bottom and the top
 INPUT_GHZ = 3.5            # input of the supply run
+HALF_GHZ = INPUT_GHZ / 2   # input of the second supply run
 
 ENABLE_TIME = 0.5e-9       # s, enable rises
 ENABLE_EDGE = 20e-12       # s
@@ -371,10 +372,19 @@ class Bench:
         waves.unlink()
         return figures
 
-    def parked(self, level, enable="dc 0", name="parked"):
+    def current(self, ghz, name):
+        """The current in mA at an input frequency, whether or not the
+        divider divides there."""
+        frequency = ghz * 1e9
+        waves, times, _, _, current = self.transient(name, frequency)
+        drawn = supply_current(times, current, frequency, self.modulus) * 1e3
+        waves.unlink()
+        return drawn
+
+    def parked(self, level):
         text = deck(self.template, self.header, self.netlist, self.divider,
-                    parked_sources(level), enable, "op\nprint i(vdivider)")
-        return printed_current(ngspice(self.folder, f"{name}_{level}", text))
+                    parked_sources(level), "dc 0", "op\nprint i(vdivider)")
+        return printed_current(ngspice(self.folder, f"parked_{level}", text))
 
 
 def main(environment):
@@ -407,8 +417,9 @@ def main(environment):
     # Parked clock
     report(parked_figures(bench.parked("high"), bench.parked("low")))
 
-    # Enabled with the clock stopped: the bias alone, for a hand check of supply_ma
-    report({"static_ua": abs(bench.parked("low", "dc {vdd}", "static")) * 1e6})
+    # Supply at half the input frequency, for the hand check of the switched
+    # capacitance by the current's change with frequency
+    report({"half_supply_ma": bench.current(HALF_GHZ, "half_supply")})
 
 
 if __name__ == "__main__":

@@ -19,9 +19,16 @@ const EPSILON_OX: f64 = 3.9 * 8.854e-12;
 // Inputs
 // -----------------------------------------------------------------------------
 
-/// A SPICE value such as 1.36p or 0.5u.
+/// A SPICE value such as 1.36p, 0.5u or 5.986e-17.
 fn spice_value(text: &str) -> f64 {
-    let split = text.find(|c: char| c.is_ascii_alphabetic()).unwrap_or(text.len());
+    // An e followed by a digit or a sign is an exponent, not a unit
+    let bytes = text.as_bytes();
+    let split = (0..bytes.len())
+        .find(|&at| {
+            let exponent = matches!(bytes[at], b'e' | b'E') && at > 0 && bytes.get(at + 1).is_some_and(|next| next.is_ascii_digit() || matches!(next, b'+' | b'-'));
+            bytes[at].is_ascii_alphabetic() && !exponent
+        })
+        .unwrap_or(text.len());
     let (number, unit) = text.split_at(split);
     let scale = match unit.chars().next().map(|c| c.to_ascii_lowercase()) {
         None => 1.0,
@@ -98,11 +105,12 @@ fn net_capacitance(netlist: &str) -> BTreeMap<String, f64> {
 
 /// C V f of every CMOS net: each of a later stage's nets makes one full swing
 /// an output period of that stage, and so do the first stage's converter
-/// output and its two inverters. The CML nets are fed by the bias, which the
-/// bench's static current holds.
+/// output and its driver's output. The CML nets and the converter's resistive
+/// node swing part of the supply on currents from the bias, which the hand
+/// check takes out by comparing two input frequencies.
 fn dynamic_current(capacitance: &BTreeMap<String, f64>, modulus: u32, input_hz: f64) -> f64 {
     let stages = modulus.trailing_zeros();
-    let mut switched: Vec<(String, f64)> = ["s1_co", "s1_cb"].iter().map(|net| (net.to_string(), input_hz / 2.0)).collect();
+    let mut switched: Vec<(String, f64)> = vec![("s1_co".to_string(), input_hz / 2.0)];
     for stage in 1..=stages {
         let rate = input_hz / f64::from(1u32 << stage);
         let output = if stage == stages { "div".to_string() } else { format!("s{stage}_q") };
@@ -145,12 +153,20 @@ fn divider_bench_matches_hand_calculations() {
     println!("output: bench {:.4} MHz, hand {hand_mhz:.4} MHz", figures["output_mhz"]);
     assert!(error <= 1e-3, "output {} MHz against {hand_mhz} MHz", figures["output_mhz"]);
 
-    // Supply current above the bias against C V f of the switched nets
+    // The supply's rise from half the input frequency to the input frequency
+    // against C V f of the switched nets over that change. The bias current
+    // of the CML stage does not scale with frequency and drops out.
     let capacitance = net_capacitance(&netlist);
-    let hand_ua = dynamic_current(&capacitance, modulus, figures["input_ghz"] * 1e9) * 1e6;
-    let bench_ua = figures["supply_ma"] * 1e3 - figures["static_ua"];
-    println!("dynamic supply: bench {bench_ua:.1} uA, hand {hand_ua:.1} uA (static {:.1} uA)", figures["static_ua"]);
-    assert!(bench_ua / hand_ua <= 1.5 && hand_ua / bench_ua <= 1.5, "{bench_ua:.1} uA against {hand_ua:.1} uA");
+    let input_hz = figures["input_ghz"] * 1e9;
+    let hand_ua = (dynamic_current(&capacitance, modulus, input_hz) - dynamic_current(&capacitance, modulus, input_hz / 2.0)) * 1e6;
+    let bench_ua = (figures["supply_ma"] - figures["half_supply_ma"]) * 1e3;
+    println!(
+        "supply: {:.1} uA at {} GHz, {:.1} uA at half; rise: bench {bench_ua:.1} uA, hand {hand_ua:.1} uA",
+        figures["supply_ma"] * 1e3,
+        figures["input_ghz"],
+        figures["half_supply_ma"] * 1e3
+    );
+    assert!(bench_ua > 0.0 && bench_ua / hand_ua <= 1.5 && hand_ua / bench_ua <= 1.5, "{bench_ua:.1} uA against {hand_ua:.1} uA");
 }
 
 #[test]
@@ -166,6 +182,17 @@ fn hand_calculation_counts_one_gate_and_one_junction() {
 
     // About 15 fF/um2 for 2.24 nm of oxide
     assert!(card.cox > 0.014 && card.cox < 0.017, "{}", card.cox);
+}
+
+#[test]
+fn values_with_units_and_exponents() {
+    assert!((spice_value("5.986e-17") - 5.986e-17).abs() < 1e-30);
+    assert!((spice_value("1.36p") - 1.36e-12).abs() < 1e-25);
+    assert!((spice_value("2E+3") - 2e3).abs() < 1e-9);
+    assert!((spice_value("0.5u") - 0.5e-6).abs() < 1e-18);
+    assert!(std::panic::catch_unwind(|| spice_value("1.2q")).is_err());
+    assert!(std::panic::catch_unwind(|| spice_value("e-3")).is_err());
+    assert!(std::panic::catch_unwind(|| spice_value("")).is_err());
 }
 
 #[test]

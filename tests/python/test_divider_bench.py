@@ -52,8 +52,7 @@ if mode == "error":
     print("Error: unknown subckt: divider")
 if re.search(r"^op$", deck, re.MULTILINE):
     high = re.search(r"^Vsource_p source_p 0 dc \{{vdd\}}$", deck, re.MULTILINE)
-    enabled = re.search(r"^Venable enable 0 dc \{{vdd\}}$", deck, re.MULTILINE)
-    print("i(vdivider) = " + ("-3.5e-04" if enabled else "-2.5e-09" if high else "1.5e-09"))
+    print("i(vdivider) = " + ("-2.5e-09" if high else "1.5e-09"))
     sys.exit(0)
 if mode == "silent":
     sys.exit(0)
@@ -436,7 +435,8 @@ class Driver(unittest.TestCase):
         self.assertEqual(figures["parked_high_ua"], 0.0025)
         self.assertEqual(figures["parked_low_ua"], 0.0015)
         self.assertEqual(figures["parked_ua"], 0.0025)
-        self.assertAlmostEqual(figures["static_ua"], 350.0, delta=1e-9)
+        self.assertAlmostEqual(figures["half_supply_ma"], 0.1, delta=1e-9)
+        self.assertEqual(len(list(self.folder.glob("half_supply.sp"))), 1)
         self.assertEqual(sorted(path.name for path in self.folder.glob("trial*.sp"))[0], "trial1_7ghz.sp")
         self.assertEqual(len(list(self.folder.glob("trial*.sp"))), divider.STEPS)
         self.assertEqual(len(list(self.folder.glob("trial*.txt"))), self.said.count("does not divide"))
@@ -451,6 +451,7 @@ class Driver(unittest.TestCase):
         figures = self.run_driver(3.0)
         self.assertLess(figures["f_max_ghz"], 3.0)
         self.assertIn("supply_ma", figures)
+        self.assertIn("half_supply_ma", figures)
         self.assertNotIn("output_mhz", figures)
         self.assertIn("does not divide at 3.5 GHz", self.said)
 
