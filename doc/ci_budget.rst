@@ -45,8 +45,27 @@ group shared the 8 cores, so each figure is close to one core's time.
      - tt
      - 63 s
      - 1 min
+   * - divider
+     - 7 bisection trials of the extracted divider between 2 and 12 GHz, the
+       supply at 3.5 and 1.75 GHz, and two DC operating points
+     - all five
+     - 163 to 179 s
+     - not estimated
 
-The spec group took 70 s of wall time in that run, and the whole run 75 s.
+The mirror and behavioural figures come from the run before the divider
+joined, whose spec group took 70 s of wall time and whose whole run took 75 s.
+The divider's come from the run of 2026-12-20 that section 8.3 of the README
+names, whose spec group took 206 s of wall time. That run took 6 min 39 s of
+wall time and 32.5 core-minutes in all, of which the fault divider_no_hold took
+192 s of wall time, because it rebuilds the views and runs the divider bench
+again at every corner (about 14 core-minutes).
+
+``cargo test`` took 3 min 42 s of wall time and 7.4 core-minutes on the same
+machine. Its longest test, tests/divider_bench.rs, draws the divider and runs
+``signoff sim`` on it at tt, about 150 to 180 s of one core.
+
+On 2 cores the divider's five corners and its fault rerun come to about
+28 core-minutes, an estimated 14 minutes of wall time.
 ``pllgen size designs/lo_pll.toml`` takes about 5 s of one core in the dev
 build, which CI runs once in ``make views`` and several times in cargo test.
 
@@ -54,7 +73,7 @@ build, which CI runs once in ``make views`` and several times in cargo test.
 2. Whole runs
 =============
 
-The wall time of CI on a clean clone is recorded in section 8 of the README
+The wall time of CI on a clean clone is recorded in section 9 of the README
 with the commit that it ran. The closed-loop benches (loop, lock, step and
 jitter) are not built yet, and they dominate the architecture's estimate of
 190 core-minutes.

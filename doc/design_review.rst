@@ -109,9 +109,11 @@ now in the architecture.
      - [[goal]] bounds are set on the top frequency of the divider, the
        start-up time of the bias and the PFD pulse width.
      - Those goals, and an own fault for each where it is cheap.
-     - open: the divider's goals (top frequency at least 6.6 GHz, supply at
-       most 0.7 mA, parked current at most 1 uA) run at every corner with the
-       divider bench; the PFD and bias goals are planned
+     - open: the divider bench prints the top frequency, the supply and the
+       parked current at every corner; the supply (at most 0.7 mA) and parked
+       current (at most 1 uA) goals hold in CI, the top-frequency goal (at
+       least 6.6 GHz) is not met (4.73 GHz at ss_hot, README section 8.4) and
+       is listed in signoff/pending; the PFD and bias goals are planned
    * - R8. Order of work and the open list
      - lo_pll:faults:* hides a fault that catches nothing, and the sizing
        needs tables from later parts.
@@ -221,8 +223,8 @@ the architecture (S1), sections 4.5, 5.2 and 7.2 (S2), sections 4.3 and 7.2
        corner, for both parked clock levels.
      - The power_down bench as a DC operating point at every corner, with the
        clocks parked high and low.
-     - open: the divider holds every dynamic node at a rail while enable is
-       low, and its bench takes the parked current from a DC operating point
+     - open: the divider holds every node that stores state at a rail while
+       enable is low, and its bench takes the parked current from a DC operating point
        with the clock parked high and low at every corner, with the
        divider_no_hold fault as its planted case; the PFD and the top cell
        stay listed as plan:power_down:dynamic_nodes in signoff/pending

@@ -17,9 +17,9 @@ under tech/, and the design in designs/lo_pll.toml.
 At present pllgen sizes the loop for the least drawn area on target corner
 factors, writes the sized file designs/lo_pll.sized.toml, and draws the loop
 filter's cap array (cell cap_array) and the charge pump's two current-mirror
-arrays (cells nmos_mirror_array and pmos_mirror_array) from it. A behavioural
-loop in ngspice agrees with the sizing's prediction of the bandwidth and the
-phase margin. Every other cell, bench and fault is listed as an open item in
+arrays (cells nmos_mirror_array and pmos_mirror_array) from it. It also draws
+the divider (cell divider) from the design file. A behavioural loop in ngspice
+agrees with the sizing's prediction of the bandwidth and the phase margin. Every other cell, bench and fault is listed as an open item in
 signoff/pending, and so is every specification row that is not met yet.
 
 ## 2. Commands
@@ -42,8 +42,9 @@ centroid, in unit pitches from the array centre.
 | Command | Output |
 |---|---|
 | `pllgen size designs/lo_pll.toml` | the sizing report on standard output, and designs/lo_pll.sized.toml (`--sized FILE` writes it elsewhere) |
-| `pllgen netlist designs/lo_pll.toml` | build/netlist/CELL.spice for cap_array, nmos_mirror_array and pmos_mirror_array, with the counts of the sized file |
+| `pllgen netlist designs/lo_pll.toml` | build/netlist/CELL.spice for cap_array, nmos_mirror_array and pmos_mirror_array, with the counts of the sized file, and for divider |
 | `pllgen layout designs/lo_pll.toml` | build/gds/CELL.gds and build/lef/CELL.lef for the same cells |
+| `pllgen rows SPEC` | a standalone row cell of MOS strips with its SPICE, GDS and LEF (see tests/cases/rows_inverter.toml) |
 | `pllgen array SPEC` | a standalone array of caps or MOS units with its SPICE, GDS and LEF (see tests/cases/array_three_members.toml and tests/cases/mirror_unequal.toml) |
 | `pllgen loop SPEC` | unity-gain frequency and phase margin of a given loop, three ways (see tests/cases/loop_review.toml) |
 | `pllgen fit EDGES --ratio B` | bandwidth and sampled phase margin fitted to a reference-step response |
@@ -63,7 +64,7 @@ The project needs the tools below on PATH.
 | cargo and rustc 1.95 | pllgen |
 | IHP SG13G2 kit under $PDK_ROOT | layers, rules and models |
 | Magic, netgen, KLayout, ngspice | called by `signoff` |
-| python3 (3.11 or later) | the drivers of the mirror and behavioural benches, benches/mirror.py and benches/behavioural.py |
+| python3 (3.11 or later) | the drivers of the mirror, behavioural and divider benches, benches/mirror.py, benches/behavioural.py and benches/divider.py |
 
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which is the state of
@@ -382,7 +383,190 @@ its cells, on 2026-12-20, and all five passed. CI signs off only the design's
 two arrays. Section 7.2 of the SG13G2 Layout Rules says that the latch-up
 rules are not checked by default, so pllgen checks LU.b itself.
 
-## 8. Sign-off state
+## 8. Divider
+
+The divider divides the VCO's differential output by the modulus of
+designs/lo_pll.toml (32) and gives the phase detector a CMOS clock at
+109.375 MHz. It is a chain of divide-by-2 stages. The first is a CML
+master-slave latch pair clocked at the VCO frequency, and each later stage is
+a true-single-phase-clock (TSPC) flip-flop whose inverted output feeds its own
+data input. A modulus of 32 gives the CML stage and four TSPC stages. pllgen
+refuses a modulus that is not a power of two or is below 2, with the design
+file and the key loop.modulus, and writes nothing.
+
+The divider has the ports below, in the order of its netlist.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_p, clk_n | input | differential clock from the VCO |
+| enable | input | high to divide, low to hold the divider in reset |
+| div | output | CMOS clock at the input frequency / 32, for the phase detector's enable gate |
+| vdd, vss | supply | 1.2 V and ground |
+
+### 8.1 Circuit
+
+Each CML latch has a sense pair and a cross-coupled latch pair on PMOS loads
+whose gates are at vss, and a clock pair steers the tail current between the
+two pairs. The master senses while clk_p is high and the slave while clk_n is
+high. The tails mirror a diode that a PMOS reference feeds while enable is
+high. A converter turns the slave's outputs into a CMOS clock: a differential
+pair draws a second tail's current either through a PMOS load, whose drop
+turns on an output PMOS, or from the output itself, and an inverter buffers
+the output for the first TSPC stage. Every device size is in the tables
+[divider.first], [divider.later] and [divider.control] of designs/lo_pll.toml.
+Every length is 0.13 um except the three tails and the bias diode (0.15 um),
+the reference (0.35 um) and the converter's load (0.14 um).
+
+While enable is low every node that holds state is driven to a rail:
+
+| Node | Held by | Level |
+|---|---|---|
+| bias | bias_off, with the reference off | vss, so no tail conducts |
+| CML outputs | their loads | vdd |
+| converter output | converter_hold | vdd |
+| first TSPC stage's clock | the converter's inverter | vss |
+| each TSPC stage's precharged node | its precharge PMOS, with the clock low | vdd |
+| each TSPC stage's data node | its data latch, transparent with the clock low | vss, following qb |
+| each TSPC stage's qb | hold_p | vdd |
+
+The nodes inside the TSPC stacks between two devices that are both off drive
+no gate and are left to leakage. The CML latch has no defined state while it
+is disabled, so the phase of div after enable rises is one of two.
+
+The first stage was chosen by simulation in three attempts, each against the
+6.6 GHz of the top-frequency goal at ss_hot.
+
+| Attempt | First stage | Result |
+|---|---|---|
+| 1 | TSPC, sized on the schematic | 5.3 to 6.0 GHz at ss_hot on the schematic alone, with an inverter delay at fan-out 1 of 27 ps at tt and 38.5 ps at ss_hot |
+| 2 | CML with the PMOS-fed bias, sized on the schematic | 8.0 GHz at ss_hot and 10.5 GHz at tt on the schematic, 466 uA at the worst corner; after layout 4.58 GHz at tt, and no exact division at 3.5 GHz at ss_hot |
+| 3 | CML re-sized and re-placed on the extracted netlist | the table of section 8.3 |
+
+The schematic runs of attempts 1 and 2 were probe decks that are not in the
+repository. Attempt 3 split each latch's sense and latch pairs into strips
+under their loads, so that the four outputs stay short, and gave the converter
+its resistive load and a single output inverter.
+
+### 8.2 Layout
+
+The divider is a row cell, drawn by the row helpers in src/layout/rows.rs and
+src/layout/route.rs that the phase detector, charge pump and VCO will use.
+From the bottom up it holds a vss rail over a ptap strip, the NMOS row, one
+routing channel, the PMOS row in an NWell, and a vdd rail over an ntap strip.
+Devices that share a net sit in one strip of Activ and share its diffusion.
+Both rows use one column grid at a 410 nm pitch, and every net between columns
+runs on its own Metal2 track in the channel (470 nm pitch), reached from the
+devices on Metal1. The tracks are assigned by the left-edge method under the
+constraints of the columns that reach the channel from above and below. Strips
+are placed in groups, each right of the group before it in both rows, so that
+a stage's NMOS and PMOS halves lie above each other. Where the constraints
+form a cycle, the group's PMOS half moves right by up to 6 columns, and a
+cycle that no move breaks is refused. The ports are labelled on their metal:
+vdd and vss on the Metal1 rails, and the signals on their Metal2 tracks.
+
+`pllgen rows SPEC` draws a standalone row cell from a description of its
+strips, with its SPICE, GDS and LEF (see tests/cases/rows_inverter.toml and
+tests/cases/rows_groups.toml).
+
+The divider is 72.655 x 12.99 um (943.8 um2) and holds 82 devices. Its
+extraction carries 144.6 fF of wiring capacitance in 319 capacitors, of which
+5 to 8 fF load each CML output.
+
+### 8.3 Figures
+
+The divider bench, benches/divider.sp, runs at each of the five corners on the
+extracted divider. benches/divider.py drives it. The clock reaches clk_p and
+clk_n through two inverters from ideal pulse sources, so that the first stage
+sees the edges of real gates, and div drives one inverter as the phase
+detector's enable gate will. The divider has its own supply source, whose
+current is the supply figure. The driver finds the top frequency by 7
+bisection steps between 2 and 12 GHz, and counts a trial as dividing when
+each of 4 output periods after the first output edge holds exactly 32 rising
+edges of clk_p. The supply current is the mean over 2 output periods from
+the 3rd after enable, at 3.5 GHz, and the parked current comes from a DC
+operating point with enable low, once with the clock parked high and once
+low.
+
+The table below comes from `signoff run signoff/lo_pll.toml` on 2026-12-20.
+
+| Corner | Top frequency | Supply at 3.5 GHz | Supply at 1.75 GHz | Parked current | Output at 3.5 GHz |
+|---|---|---|---|---|---|
+| tt | 5.906 GHz | 0.525 mA | 0.400 mA | 1.4 nA | 109.375 MHz |
+| ss_hot | 4.734 GHz | 0.410 mA | 0.306 mA | 1.5 nA | 109.375 MHz |
+| ff_cold | 8.172 GHz | 0.682 mA | 0.543 mA | 1.8 nA | 109.375 MHz |
+| sf | 5.984 GHz | 0.537 mA | 0.418 mA | 2.3 nA | 109.375 MHz |
+| fs | 5.828 GHz | 0.515 mA | 0.385 mA | 1.8 nA | 109.375 MHz |
+
+The supply goal (at most 0.7 mA) and the parked goal (at most 1 uA) hold at
+every corner. The top-frequency goal (at least 6.6 GHz) holds at ff_cold
+alone, and stays open in signoff/pending with the best figure of ss_hot.
+The two parked levels of the clock give the same current to four digits,
+because with the tails off the clock pairs carry no current.
+
+### 8.4 Top frequency
+
+Two probe runs at ss_hot on the extracted divider, outside the committed
+benches, show where it fails. The bench deck at 5.125 GHz, with the first
+stages' nodes saved, showed each slave output swinging only 0.19 V (0.83 to
+1.02 V), the converter's output between 0.22 and 0.72 V and the first TSPC
+stage's clock between 0.50 and 1.13 V, and the first TSPC stage toggled once
+in 3 ns. A second deck cut the converter's inverter off the first TSPC stage
+and clocked the four TSPC stages from a bench inverter at 50% duty. They
+divided by 16 up to a 2.1 GHz clock and failed at 2.2 GHz. Both halves fall
+short, for the reasons below.
+
+- Each CML output carries 5 to 8 fF of wiring, about as much as the gates on
+  it, because the one channel holds 16 Metal2 tracks to serve the TSPC
+  stages' constraints.
+- The PMOS reference sets the tail current by the PMOS threshold and
+  mobility, and the supply rises by 1.66 times from ss_hot to ff_cold. ff_cold
+  spends the 0.7 mA budget, and ss_hot runs on 0.41 mA.
+- A 6.6 GHz input clocks the first TSPC stage at 3.3 GHz, far above the
+  2.1 GHz that it divides at ss_hot.
+
+A fourth attempt needs all three to change: a bias that holds the tail
+current over the corners (a beta multiplier on an rppd resistor), a second
+CML stage, so that the first TSPC stage runs at a quarter of the input
+frequency, and a CML layout with its own short channel. The supply budget
+then has to carry two CML stages, which the flat bias makes room for at
+ss_hot.
+
+### 8.5 Hand calculations
+
+`cargo test --test divider_bench -- --nocapture` draws the divider, runs
+`signoff sim` on it at tt, and compares the bench with two hand calculations.
+
+The output frequency from the edges of div is 109.380 MHz, against
+3.5 GHz / 32 = 109.375 MHz (0.005%). The test's bound is 0.1%, which a
+missing or an extra stage would miss by a factor of 2.
+
+The bias of the CML stage does not scale with frequency, so the supply is
+checked by its rise from 1.75 GHz to 3.5 GHz. Every CMOS net (the converter's
+output, the inverters' outputs and the TSPC stages' nodes) makes one full
+swing each period of its own stage's output. Its capacitance is summed from
+the extracted netlist: wiring, the gates on it (Cox W (L + 2 overlap), with
+the kit's oxide thickness and overlap) and its junctions at zero bias (the
+kit's bottom and sidewall capacitance per area and perimeter). C V f over the
+change of frequency gives 115.5 uA, against 125.1 uA from the bench (525.1
+and 399.9 uA), and the test's bound is a factor of 1.5. The current at
+3.5 GHz less the current at a DC operating point with enable high and the
+clock stopped was tried first, and gave 123 uA against 231 uA by hand. That
+DC point drew 402 uA at tt, while a probe run of the bench deck at 0.875,
+1.75 and 3.5 GHz (329, 400 and 525 uA) extrapolates to about 260 uA at zero
+frequency, so the bias draws less with a running clock than with one parked
+at a rail.
+
+### 8.6 Fault
+
+tests/faults/divider_no_hold.patch is a deliberate test bug that draws the
+third stage without hold_p, so that its qb is held by its charge alone while
+enable is low. signoff applies it in a copy, rebuilds the views, runs the
+divider_parked row, and must see it fail. In the run of section 8.3 it gave
+10.03 uA at ff_cold against the bound of 1 uA, and from 0.0019 uA at the other
+four corners, under the bound, so the DC operating point catches the missing
+hold device at one corner of five.
+
+## 9. Sign-off state
 
 `bash .ci/run` on a clean clone of commit f680a98, with shared/ beside it, an
 empty HOME and 8 cores, took 167 s of wall time on 2026-12-20. It ran 153
@@ -393,7 +577,7 @@ goals pass, and the copied limits pass lock. The rows bandwidth_model and
 phase_margin_model are met. Every other row of the specification is open in
 signoff/pending, because the blocks that its benches need are not drawn yet.
 
-## 9. Repository
+## 10. Repository
 
 The repository is laid out as follows.
 
@@ -408,5 +592,6 @@ The repository is laid out as follows.
 | tests/cases/ | test inputs written for the project |
 | tests/fixtures/ | inputs taken from elsewhere: a vendor's published loop, transcribed with its source |
 | tests/python/ | unit tests of the bench drivers, run by tests/bench_scripts.rs |
+| tests/faults/ | deliberate test bugs as patches, which signoff's [[fault]] runs apply to a copy |
 | doc/ | design_review.rst, the findings of the design review and their status; ci_budget.rst, the measured cost of each bench |
 | .ci/run | CI |
