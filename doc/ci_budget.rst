@@ -64,8 +64,10 @@ again at every corner (about 14 core-minutes).
 machine. Its longest test, tests/divider_bench.rs, draws the divider and runs
 ``signoff sim`` on it at tt, about 150 to 180 s of one core.
 
-On 2 cores the divider's five corners and its fault rerun come to about
-28 core-minutes, an estimated 14 minutes of wall time.
+CI on a clean clone held to 2 cores by taskset (section 9 of the README) took
+26 min of wall time and 42.5 core-minutes in all. Its spec group took 615 s,
+its fault rerun 506 s, and the test binaries of cargo test ran for 305 s in all.
+
 ``pllgen size designs/lo_pll.toml`` takes about 5 s of one core in the dev
 build, which CI runs once in ``make views`` and several times in cargo test.
 

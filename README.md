@@ -430,8 +430,9 @@ While enable is low every node that holds state is driven to a rail:
 | each TSPC stage's qb | hold_p | vdd |
 
 The nodes inside the TSPC stacks between two devices that are both off drive
-no gate and are left to leakage. The CML latch has no defined state while it
-is disabled, so the phase of div after enable rises is one of two.
+no gate and are left to leakage. Both outputs of each CML latch sit at vdd
+while it is disabled, so the latch starts from no defined state, and the first
+edge of div after enable rises falls at one of two input periods.
 
 The first stage was chosen by simulation in three attempts, each against the
 6.6 GHz of the top-frequency goal at ss_hot.
@@ -568,14 +569,18 @@ hold device at one corner of five.
 
 ## 9. Sign-off state
 
-`bash .ci/run` on a clean clone of commit f680a98, with shared/ beside it, an
-empty HOME and 8 cores, took 167 s of wall time on 2026-12-20. It ran 153
-tests, all passing, printed the sizing report, and ended in SIGNOFF OPEN.
-cap_array, nmos_mirror_array and pmos_mirror_array pass drc, lvs, pex, lef and
-rebuilt, the sized file passes rebuilt against a fresh sizing, the two mirror
-goals pass, and the copied limits pass lock. The rows bandwidth_model and
-phase_margin_model are met. Every other row of the specification is open in
-signoff/pending, because the blocks that its benches need are not drawn yet.
+`bash .ci/run` on a clean clone of commit e8251fb, with shared/ beside it and
+an empty HOME, held to 2 of the machine's cores by taskset, took 1,563 s
+(26 min) of wall time on 2026-12-20. It ran 173 tests, all passing, printed
+the sizing report, and ended in SIGNOFF OPEN. cap_array, nmos_mirror_array,
+pmos_mirror_array and divider pass drc, lvs, pex, lef and rebuilt, the sized
+file passes rebuilt against a fresh sizing, the four goals (two mirrors, the
+divider's supply and parked current) pass, the fault divider_no_hold is
+caught, and the copied limits pass lock. The rows bandwidth_model and
+phase_margin_model are met. The divider's top-frequency goal is not met
+(section 8.4) and is listed in signoff/pending. Every other row of the
+specification is open in signoff/pending, because the blocks that its benches
+need are not drawn yet.
 
 ## 10. Repository
 
