@@ -541,8 +541,9 @@ The output frequency from the edges of div is 109.380 MHz, against
 3.5 GHz / 32 = 109.375 MHz (0.005%). The test's bound is 0.1%, which a
 missing or an extra stage would miss by a factor of 2.
 
-The bias of the CML stage does not scale with frequency, so the supply is
-checked by its rise from 1.75 GHz to 3.5 GHz. Every CMOS net (the converter's
+The bias current of the CML stage is about the same at any frequency of a
+running clock, so the supply is checked by its rise from 1.75 GHz to
+3.5 GHz. Every CMOS net (the converter's
 output, the inverters' outputs and the TSPC stages' nodes) makes one full
 swing each period of its own stage's output. Its capacitance is summed from
 the extracted netlist: wiring, the gates on it (Cox W (L + 2 overlap), with
@@ -551,7 +552,7 @@ kit's bottom and sidewall capacitance per area and perimeter). C V f over the
 change of frequency gives 115.5 uA, against 125.1 uA from the bench (525.1
 and 399.9 uA), and the test's bound is a factor of 1.5. The current at
 3.5 GHz less the current at a DC operating point with enable high and the
-clock stopped was tried first, and gave 123 uA against 231 uA by hand. That
+clock stopped was tried first, and gave 123 uA against 231 uA from C V f. That
 DC point drew 402 uA at tt, while a probe run of the bench deck at 0.875,
 1.75 and 3.5 GHz (329, 400 and 525 uA) extrapolates to about 260 uA at zero
 frequency, so the bias draws less with a running clock than with one parked
