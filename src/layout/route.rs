@@ -242,6 +242,10 @@ mod tests {
         Demand { column, side, net: net.to_string() }
     }
 
+    fn nets(names: &[&str]) -> BTreeSet<String> {
+        names.iter().map(|name| name.to_string()).collect()
+    }
+
     const SPACING: Spacing = Spacing { pitch: 410, reach: 145, least_length: 720, space: 210, grid: 5 };
 
     #[test]
@@ -253,7 +257,7 @@ mod tests {
             demand(6, Side::Below, "c"),
             demand(9, Side::Below, "c"),
         ];
-        let tracked: BTreeSet<String> = ["a", "b", "c"].iter().map(|n| n.to_string()).collect();
+        let tracked = nets(&["a", "b", "c"]);
         let channel = assign(&demands, &tracked, SPACING).unwrap();
         let track = |net: &str| channel.segment(net).unwrap().track;
         assert!(track("a") < track("b"));
@@ -269,7 +273,7 @@ mod tests {
             demand(5, Side::Below, "b"),
             demand(5, Side::Above, "a"),
         ];
-        let tracked: BTreeSet<String> = ["a", "b"].iter().map(|n| n.to_string()).collect();
+        let tracked = nets(&["a", "b"]);
         let found = assign(&demands, &tracked, SPACING).unwrap_err();
         let columns: Vec<usize> = found.iter().map(|c| c.column).collect();
         assert_eq!(found.len(), 2);
@@ -285,7 +289,7 @@ mod tests {
             demand(1, Side::Below, "low"),
             demand(3, Side::Below, "low"),
         ];
-        let tracked: BTreeSet<String> = ["top", "low"].iter().map(|n| n.to_string()).collect();
+        let tracked = nets(&["top", "low"]);
         let channel = assign(&demands, &tracked, SPACING).unwrap();
         assert!(channel.segment("low").unwrap().track < channel.segment("top").unwrap().track);
 

@@ -383,23 +383,19 @@ impl RowCell {
             }
 
             // The PMOS half moves right, a column at a time, until no column
-            // asks the channel for two opposite orders of its nets
-            let mut placed = None;
+            // asks the channel for two opposite orders of its nets. The last
+            // shift is kept either way, and the channel names any cycle left.
             for offset in 0..=GROUP_SHIFTS {
                 let mut trial = plan.clone();
                 let mut trial_cursor = cursor;
                 trial_cursor[1].0 += offset;
                 let trial_end = self.place_group(&frame, &rows, group, &mut trial, &mut trial_cursor);
-                let demands = self.demands(&trial);
-                if route::cycle(&route::constraints(&demands)).is_none() || offset == GROUP_SHIFTS {
-                    placed = Some((trial, trial_cursor, trial_end));
+                if offset == GROUP_SHIFTS || route::cycle(&route::constraints(&self.demands(&trial))).is_none() {
+                    plan = trial;
+                    cursor = trial_cursor;
+                    end = end.max(trial_end);
                     break;
                 }
-            }
-            if let Some((trial, trial_cursor, trial_end)) = placed {
-                plan = trial;
-                cursor = trial_cursor;
-                end = end.max(trial_end);
             }
         }
         plan.columns = end + 1;
