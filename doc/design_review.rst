@@ -113,7 +113,10 @@ now in the architecture.
        parked current at every corner; the supply (at most 0.7 mA) and parked
        current (at most 1 uA) goals hold in CI, the top-frequency goal (at
        least 6.6 GHz) is not met (4.73 GHz at ss_hot, README section 8.4) and
-       is listed in signoff/pending; the PFD and bias goals are planned
+       is listed in signoff/pending; schematic probes put a first stage fast
+       enough at ss_hot over the supply goal at ff_cold while its tail
+       current follows a MOS reference, so it waits for a resistor-referenced
+       current; the PFD and bias goals are planned
    * - R8. Order of work and the open list
      - lo_pll:faults:* hides a fault that catches nothing, and the sizing
        needs tables from later parts.

@@ -525,12 +525,37 @@ short, for the reasons below.
 - A 6.6 GHz input clocks the first TSPC stage at 3.3 GHz, far above the
   2.1 GHz that it divides at ss_hot.
 
-A fourth attempt needs all three to change: a bias that holds the tail
-current over the corners (a beta multiplier on an rppd resistor), a second
-CML stage, so that the first TSPC stage runs at a quarter of the input
-frequency, and a CML layout with its own short channel. The supply budget
-then has to carry two CML stages, which the flat bias makes room for at
-ss_hot.
+A fourth round of probes, on the schematic at ss_hot, ff_cold, tt, sf and fs
+on 2026-12-20, asked whether re-sizing alone closes the gap. They were probe
+decks outside the repository: one CML stage clocked through the bench's two
+inverters, with 7 fF on each output and a 1.45 um NMOS pair as its load, and
+a stage counted as dividing when its output crossed zero once in every two
+input periods with at least 0.15 V of swing.
+
+| Probe | Result |
+|---|---|
+| PMOS reference (0.3 / 0.35 um, gate at vss) into the bias diode | 14.4 uA at ss_hot, 20.9 at fs, 21.3 at tt, 21.7 at sf and 32.0 at ff_cold: 2.2 times from ss_hot to ff_cold |
+| First stage as committed (sense 1.2 um, latch 0.8 um, load 0.5 um) | divides up to 3.5 GHz at ss_hot and fails at 5 GHz; 165 uA at ss_hot and 348 uA at ff_cold with the reference |
+| First stage re-sized: sense 2.8 um, latch 0.4 um, load 0.7 um, reference 0.6 um | divides from 2 to 7.2 GHz at ss_hot (fails at 7.8), drawing 225 uA, and up to 9.6 GHz at tt and 10.8 GHz at ff_cold and fs (the top of the grid), drawing 489 uA at ff_cold; at sf it fails at 2 GHz, passes from 2.5 to 6.6 GHz and fails at 7.2 GHz |
+| Whole divider with the committed sizes, same wiring estimate | 637 uA at ff_cold with a 3.5 GHz input, 289 uA more than the committed first stage alone: the converter and the TSPC stages |
+
+A weak latch pair under a strong sense pair is what makes the stage fast: it
+regenerates less and follows its input sooner. But that stage alone draws
+489 uA at ff_cold, and with the converter and TSPC stages as they are the
+divider would draw about 0.78 mA there, over the 0.7 mA of the supply goal,
+before a second CML stage is added for the first TSPC stage (which divides
+only up to a 2.1 GHz clock at ss_hot, less than the 3.3 GHz that a 6.6 GHz
+input gives it). With every current referred to a MOS device, the current
+that ss_hot needs for speed rises 2.2 times at ff_cold, so the top-frequency
+goal and the supply goal cannot both hold. Both need a tail current that does
+not rise from ss_hot to ff_cold: a beta multiplier on rppd, whose current
+goes as 1 / (mobility R^2), so that the lower mobility of the hot corner
+offsets its higher resistance (a hand estimate from the kit's corner
+resistances, not yet simulated), or the reference current of the planned
+bias cell (plan:cell:bias). The re-sized stage also needs its latch ratio
+set again for sf, where it failed at 2 GHz. The row cell has no resistor yet, and
+the divider keeps the committed sizes until such a reference exists; the
+goal stays open with the best figures above.
 
 ### 8.5 Hand calculations
 
