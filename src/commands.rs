@@ -7,6 +7,7 @@ use std::path::{Path, PathBuf};
 use crate::array::{Member, Pattern};
 use crate::blocks::cap_array::CapArray;
 use crate::blocks::divider::Divider;
+use crate::blocks::pfd::Pfd;
 use crate::blocks::mirror_array::MirrorArray;
 use crate::design::row_file::RowSpec;
 use crate::design::sized::sized_path;
@@ -144,6 +145,11 @@ fn divider_of(design: &Design) -> Result<Option<Divider>> {
     design.divider.as_ref().map(Divider::plan).transpose()
 }
 
+/// The phase detector, where the design has one.
+fn pfd_of(design: &Design) -> Result<Option<Pfd>> {
+    design.pfd.as_ref().map(Pfd::plan).transpose()
+}
+
 // -----------------------------------------------------------------------------
 // Commands
 // -----------------------------------------------------------------------------
@@ -157,6 +163,12 @@ pub fn netlist(design_path: &Path, out: &Path) -> Result<Report> {
         outputs.push(Output {
             path: out.join("netlist").join(format!("{}.spice", divider.cell.name)),
             bytes: divider.cell.circuit(&design.tech)?.to_spice(&command).into_bytes(),
+        });
+    }
+    if let Some(pfd) = pfd_of(&design)? {
+        outputs.push(Output {
+            path: out.join("netlist").join(format!("{}.spice", pfd.cell.name)),
+            bytes: pfd.cell.circuit(&design.tech)?.to_spice(&command).into_bytes(),
         });
     }
     write_all(&outputs)?;
@@ -173,6 +185,10 @@ pub fn layout(design_path: &Path, out: &Path) -> Result<Report> {
     }
     if let Some(divider) = divider_of(&design)? {
         let cell = divider.cell.layout(&design.tech)?;
+        outputs.extend(drawing_outputs(&cell, out, &command)?);
+    }
+    if let Some(pfd) = pfd_of(&design)? {
+        let cell = pfd.cell.layout(&design.tech)?;
         outputs.extend(drawing_outputs(&cell, out, &command)?);
     }
     write_all(&outputs)?;

@@ -5,3 +5,5 @@
 pub mod cap_array;
 pub mod divider;
 pub mod mirror_array;
+pub mod pfd;
+pub mod strips;

@@ -27,7 +27,7 @@ pub(super) struct RawDivider {
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
-struct RawDevice {
+pub(super) struct RawDevice {
     w: String,
     l: String,
     ng: Option<u32>,
@@ -37,8 +37,7 @@ struct RawDevice {
 // Validated contents
 // -----------------------------------------------------------------------------
 
-/// Sizes of one group of devices, by role.
-pub type Sizes = BTreeMap<String, MosSize>;
+pub use crate::blocks::strips::Sizes;
 
 #[derive(Clone, Debug)]
 pub struct DividerSpec {
@@ -76,7 +75,7 @@ pub fn chain_modulus(path: &Path, modulus: Option<u32>) -> Result<u32> {
     Ok(modulus)
 }
 
-fn group(path: &Path, tech: &Tech, table: &str, raw: BTreeMap<String, RawDevice>, roles: &[&str]) -> Result<Sizes> {
+pub(super) fn group(path: &Path, tech: &Tech, table: &str, raw: BTreeMap<String, RawDevice>, roles: &[&str]) -> Result<Sizes> {
     let mut sizes = Sizes::new();
     for (role, device) in raw {
         let key = |field: &str| format!("{table}.{role}.{field}");

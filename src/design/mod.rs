@@ -5,6 +5,7 @@
 pub mod divider;
 pub mod loop_file;
 pub mod loop_input;
+pub mod pfd;
 pub mod row_file;
 pub mod sized;
 
@@ -19,6 +20,7 @@ use crate::tech::Tech;
 use crate::units::parse_nm;
 use divider::{DividerSpec, RawDivider};
 use loop_input::{LoopInput, RawCorner, RawLoop, RawSizing};
+use pfd::{PfdSpec, RawPfd};
 use sized::SizedArrays;
 
 // -----------------------------------------------------------------------------
@@ -37,6 +39,7 @@ struct DesignFile {
     nmos_mirror: Option<RawArray>,
     pmos_mirror: Option<RawArray>,
     divider: Option<RawDivider>,
+    pfd: Option<RawPfd>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -118,6 +121,7 @@ pub struct Design {
     pub nmos_mirror: Option<MirrorSpec>,
     pub pmos_mirror: Option<MirrorSpec>,
     pub divider: Option<DividerSpec>,
+    pub pfd: Option<PfdSpec>,
 }
 
 #[derive(Clone, Debug)]
@@ -172,6 +176,7 @@ pub struct DesignSource {
     nmos_mirror: Option<RawArray>,
     pmos_mirror: Option<RawArray>,
     divider: Option<RawDivider>,
+    pfd: Option<RawPfd>,
     loop_table: Option<RawLoop>,
     sizing: Option<RawSizing>,
     corner: Option<Vec<RawCorner>>,
@@ -196,6 +201,7 @@ impl DesignSource {
             nmos_mirror: file.nmos_mirror,
             pmos_mirror: file.pmos_mirror,
             divider: file.divider,
+            pfd: file.pfd,
             loop_table: file.loop_table,
             sizing: file.sizing,
             corner: file.corner,
@@ -250,6 +256,10 @@ impl DesignSource {
             Some(raw) => Some(divider::validate(path, &self.tech, raw, modulus)?),
             None => None,
         };
+        let pfd = match self.pfd.clone() {
+            Some(raw) => Some(pfd::validate(path, &self.tech, raw)?),
+            None => None,
+        };
         Ok(Design {
             path: path.clone(),
             name: self.name.clone(),
@@ -258,6 +268,7 @@ impl DesignSource {
             nmos_mirror,
             pmos_mirror,
             divider,
+            pfd,
         })
     }
 }

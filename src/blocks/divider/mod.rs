@@ -9,10 +9,11 @@
 // the first stage's output to vss, so every later stage sees a low clock,
 // and each one's output node is held high by its hold device.
 
-use crate::design::divider::{DividerSpec, Sizes};
-use crate::error::{Error, Result};
-use crate::layout::mos::{MosSize, Polarity};
-use crate::layout::rows::{RowCell, Strip, StripDevice};
+use crate::blocks::strips::{part, Rows, Sizes};
+use crate::design::divider::DividerSpec;
+use crate::error::Result;
+use crate::layout::mos::Polarity;
+use crate::layout::rows::RowCell;
 
 pub const CLOCK_P: &str = "clk_p";
 pub const CLOCK_N: &str = "clk_n";
@@ -75,82 +76,12 @@ const PMOS_ROLES: &[&str] = &[
 
 const ENABLE_B: &str = "enb";
 
-// -----------------------------------------------------------------------------
-// Strips
-// -----------------------------------------------------------------------------
-
-/// One device as drain, gate and source.
-struct Part<'a> {
-    role: &'a str,
-    drain: String,
-    gate: String,
-    source: String,
-}
-
-fn part<'a>(role: &'a str, drain: &str, gate: &str, source: &str) -> Part<'a> {
-    Part { role, drain: drain.to_string(), gate: gate.to_string(), source: source.to_string() }
-}
-
-/// Devices of one role in one strip, each drawn as its fingers. A device
-/// continues the strip from whichever of its terminals the strip ends on.
-fn strip(prefix: &str, sizes: &Sizes, parts: &[Part]) -> Result<(Polarity, Strip)> {
-    let first = parts.first().ok_or_else(|| Error::new("a strip needs a device"))?;
-    let size: MosSize = *sizes.get(first.role).ok_or_else(|| Error::new(format!("no size for {}", first.role)))?;
-    let polarity = if PMOS_ROLES.contains(&first.role) { Polarity::P } else { Polarity::N };
-
-    // Start where the first device's last finger ends on a net that the
-    // second device shares; an even finger count ends where it starts
-    let shared = |net: &String| parts.get(1).is_some_and(|next| *net == next.source || *net == next.drain);
-    let ends_on_drain = size.ng % 2 == 1;
-    let start = match (shared(&first.source), shared(&first.drain), ends_on_drain) {
-        (true, false, true) | (false, true, false) => &first.drain,
-        _ => &first.source,
-    };
-    let mut right = start.clone();
-    let mut devices = Vec::new();
-    for (index, part) in parts.iter().enumerate() {
-        let (mut near, mut far) = (part.source.clone(), part.drain.clone());
-        if right != near {
-            std::mem::swap(&mut near, &mut far);
-        }
-        if right != near {
-            return Err(Error::new(format!("{prefix}{}: device {index} does not continue its strip", part.role)));
-        }
-        for finger in 0..size.ng {
-            let next = if finger % 2 == 0 { far.clone() } else { near.clone() };
-            devices.push(StripDevice {
-                name: format!("X{}{}_{index}_{finger}", prefix.to_uppercase(), part.role.to_uppercase()),
-                gate: part.gate.clone(),
-                right: next.clone(),
-            });
-            right = next;
-        }
-    }
-    Ok((polarity, Strip { w: size.finger_width(), l: size.l, left: start.clone(), devices, group: 0 }))
-}
-
-/// Row contents in order of placement, left to right. Each group of strips
-/// lies right of the group before it in both rows.
-#[derive(Default)]
-struct Rows {
-    nmos: Vec<Strip>,
-    pmos: Vec<Strip>,
-    group: usize,
-}
-
-impl Rows {
-    fn next_group(&mut self) {
-        self.group += 1;
-    }
-
-    fn add(&mut self, prefix: &str, sizes: &Sizes, parts: &[Part]) -> Result<()> {
-        let (polarity, mut strip) = strip(prefix, sizes, parts)?;
-        strip.group = self.group;
-        match polarity {
-            Polarity::N => self.nmos.push(strip),
-            Polarity::P => self.pmos.push(strip),
-        }
-        Ok(())
+/// PMOS for the roles of PMOS_ROLES, NMOS for every other.
+fn polarity(role: &str) -> Polarity {
+    if PMOS_ROLES.contains(&role) {
+        Polarity::P
+    } else {
+        Polarity::N
     }
 }
 
@@ -291,7 +222,7 @@ pub struct Divider {
 
 impl Divider {
     pub fn plan(spec: &DividerSpec) -> Result<Divider> {
-        let mut rows = Rows::default();
+        let mut rows = Rows::new(polarity);
         let stages = spec.stages();
         let output = |index: u32| if index == stages { OUTPUT.to_string() } else { format!("s{index}_q") };
         first_stage(&mut rows, &spec.first, &output(1))?;

@@ -1,0 +1,192 @@
+// =============================================================================
+// pfd/mod.rs    enable gates and phase-frequency detector
+// =============================================================================
+// Each flip-flop is static: a latch of two NAND gates arms while its clock is
+// low, and a rising clock edge then sets the output latch through a third
+// NAND. reset_b clears both latches. It falls a NAND, the delay inverters and
+// a NOR after UP and DN are both high, or while enable is low, so every node
+// is driven by a gate in every state.
+
+use crate::blocks::strips::{part, Rows, Sizes};
+use crate::design::pfd::PfdSpec;
+use crate::error::Result;
+use crate::layout::mos::Polarity;
+use crate::layout::rows::RowCell;
+
+pub const REFERENCE: &str = "ref";
+pub const DIVIDED: &str = "div";
+pub const ENABLE: &str = "enable";
+pub const REFERENCE_GATED: &str = "ref_pfd";
+pub const DIVIDED_GATED: &str = "div_pfd";
+pub const UP: &str = "up";
+pub const UP_B: &str = "upb";
+pub const DOWN: &str = "dn";
+pub const DOWN_B: &str = "dnb";
+pub const SUPPLY: &str = "vdd";
+pub const GROUND: &str = "vss";
+
+pub const GATE_ROLES: &[&str] = &["nand_n", "nand_p", "inverter_n", "inverter_p"];
+pub const FLOP_ROLES: &[&str] = &["nand_n", "nand_p", "latch_n", "latch_p"];
+pub const OUTPUT_ROLES: &[&str] = &["inverter_n", "inverter_p", "driver_n", "driver_p"];
+pub const RESET_ROLES: &[&str] = &["nand_n", "nand_p", "delay_n", "delay_p", "nor_n", "nor_p", "enable_n", "enable_p"];
+
+const RESET_B: &str = "reset_b";
+const ENABLE_B: &str = "enb";
+
+/// Roles ending in _p are PMOS.
+fn polarity(role: &str) -> Polarity {
+    if role.ends_with("_p") {
+        Polarity::P
+    } else {
+        Polarity::N
+    }
+}
+
+// -----------------------------------------------------------------------------
+// Gates
+// -----------------------------------------------------------------------------
+// Each gate is one group, so that its NMOS and PMOS halves lie above each
+// other. Roles name the gate's devices as ROLE_n and ROLE_p.
+
+/// Device names start with the gate's output net.
+struct Gates {
+    rows: Rows,
+}
+
+impl Gates {
+    fn inverter(&mut self, sizes: &Sizes, role: &str, output: &str, input: &str) -> Result<()> {
+        let prefix = format!("{output}_");
+        let (n, p) = (format!("{role}_n"), format!("{role}_p"));
+        self.rows.next_group();
+        self.rows.add(&prefix, sizes, &[part(&n, output, input, GROUND)])?;
+        self.rows.add(&prefix, sizes, &[part(&p, output, input, SUPPLY)])
+    }
+
+    /// `first` drives the NMOS next to the output
+    fn nand(&mut self, sizes: &Sizes, role: &str, output: &str, first: &str, second: &str) -> Result<()> {
+        let prefix = format!("{output}_");
+        let (n, p) = (format!("{role}_n"), format!("{role}_p"));
+        let middle = format!("{output}_s");
+        self.rows.next_group();
+        self.rows.add(&prefix, sizes, &[part(&n, output, first, &middle), part(&n, &middle, second, GROUND)])?;
+        self.rows.add(&prefix, sizes, &[part(&p, output, first, SUPPLY), part(&p, output, second, SUPPLY)])
+    }
+
+    /// A NAND whose two inputs see the same load and delay: two stacks in
+    /// parallel, with the inputs in opposite order
+    fn balanced_nand(&mut self, sizes: &Sizes, role: &str, output: &str, first: &str, second: &str) -> Result<()> {
+        let prefix = format!("{output}_");
+        let (n, p) = (format!("{role}_n"), format!("{role}_p"));
+        let (upper, lower) = (format!("{output}_s"), format!("{output}_t"));
+        self.rows.next_group();
+        self.rows.add(
+            &prefix,
+            sizes,
+            &[
+                part(&n, output, first, &upper),
+                part(&n, &upper, second, GROUND),
+                part(&n, &lower, first, GROUND),
+                part(&n, output, second, &lower),
+            ],
+        )?;
+        self.rows.add(&prefix, sizes, &[part(&p, output, first, SUPPLY), part(&p, output, second, SUPPLY)])
+    }
+
+    /// `first` drives the PMOS next to the output
+    fn nor(&mut self, sizes: &Sizes, role: &str, output: &str, first: &str, second: &str) -> Result<()> {
+        let prefix = format!("{output}_");
+        let (n, p) = (format!("{role}_n"), format!("{role}_p"));
+        let middle = format!("{output}_s");
+        self.rows.next_group();
+        self.rows.add(&prefix, sizes, &[part(&n, output, first, GROUND), part(&n, output, second, GROUND)])?;
+        self.rows.add(&prefix, sizes, &[part(&p, &middle, second, SUPPLY), part(&p, output, first, &middle)])
+    }
+}
+
+/// Nets of one side: its input, the gated clock and the two outputs.
+struct Side<'a> {
+    name: &'a str,
+    input: &'a str,
+    clock: &'a str,
+    output: &'a str,
+    output_b: &'a str,
+}
+
+impl Side<'_> {
+    fn net(&self, suffix: &str) -> String {
+        format!("{}_{suffix}", self.name)
+    }
+
+    fn enable_gate(&self, gates: &mut Gates, spec: &PfdSpec) -> Result<()> {
+        let gated = self.net("g");
+        gates.nand(&spec.gate, "nand", &gated, self.input, ENABLE)?;
+        gates.inverter(&spec.gate, "inverter", self.clock, &gated)
+    }
+
+    fn flop(&self, gates: &mut Gates, spec: &PfdSpec) -> Result<()> {
+        let (armed, armed_b, set_b, state, state_b) = (self.net("m"), self.net("mb"), self.net("sb"), self.net("q"), self.net("qb"));
+        gates.nand(&spec.flop, "nand", &armed, self.clock, &armed_b)?;
+        gates.nand(&spec.flop, "nand", &armed_b, RESET_B, &armed)?;
+        gates.nand(&spec.flop, "nand", &set_b, self.clock, &armed)?;
+        gates.nand(&spec.flop, "latch", &state, &set_b, &state_b)?;
+        gates.nand(&spec.flop, "latch", &state_b, RESET_B, &state)
+    }
+
+    /// The output follows qb, which rises one gate after reset_b falls
+    fn drivers(&self, gates: &mut Gates, spec: &PfdSpec) -> Result<()> {
+        gates.inverter(&spec.output, "driver", self.output, &self.net("qb"))?;
+        gates.inverter(&spec.output, "inverter", self.output_b, self.output)
+    }
+}
+
+// -----------------------------------------------------------------------------
+// Phase detector
+// -----------------------------------------------------------------------------
+
+#[derive(Clone, Debug)]
+pub struct Pfd {
+    pub spec: PfdSpec,
+    pub cell: RowCell,
+}
+
+impl Pfd {
+    pub fn plan(spec: &PfdSpec) -> Result<Pfd> {
+        let reference = Side { name: "r", input: REFERENCE, clock: REFERENCE_GATED, output: UP, output_b: UP_B };
+        let divided = Side { name: "d", input: DIVIDED, clock: DIVIDED_GATED, output: DOWN, output_b: DOWN_B };
+        let mut gates = Gates { rows: Rows::new(polarity) };
+
+        // The two sides mirror each other about the reset, left to right
+        reference.enable_gate(&mut gates, spec)?;
+        reference.flop(&mut gates, spec)?;
+        reference.drivers(&mut gates, spec)?;
+
+        let both = "both_b";
+        gates.balanced_nand(&spec.reset, "nand", both, UP, DOWN)?;
+        let mut delayed = both.to_string();
+        for index in 1..=spec.delay_inverters {
+            let next = format!("delay{index}");
+            gates.inverter(&spec.reset, "delay", &next, &delayed)?;
+            delayed = next;
+        }
+        gates.inverter(&spec.reset, "enable", ENABLE_B, ENABLE)?;
+        gates.nor(&spec.reset, "nor", RESET_B, &delayed, ENABLE_B)?;
+
+        divided.drivers(&mut gates, spec)?;
+        divided.flop(&mut gates, spec)?;
+        divided.enable_gate(&mut gates, spec)?;
+
+        let ports = [REFERENCE, DIVIDED, ENABLE, REFERENCE_GATED, DIVIDED_GATED, UP, UP_B, DOWN, DOWN_B, SUPPLY, GROUND]
+            .map(str::to_string)
+            .to_vec();
+        let rows = gates.rows;
+        let cell = RowCell {
+            name: spec.cell.clone(),
+            nmos: rows.nmos,
+            pmos: rows.pmos,
+            ports,
+            supply: SUPPLY.to_string(),
+            ground: GROUND.to_string(),
+        };
+        Ok(Pfd { spec: spec.clone(), cell })
+    }
+}
