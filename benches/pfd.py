@@ -18,11 +18,13 @@ from behavioural import FAILURE, rising_edges
 from spice_text import NUMBER, BenchError, fill, subckt_ports
 
 CELL = "pfd"
+INSTANCE = "Xpfd"
+RESET = f"{INSTANCE.lower()}.reset_b"    # flip-flops' active-low reset, inside the instance
 NETS = {
     "ref": "ref", "div": "div", "enable": "enable", "ref_pfd": "ref_pfd", "div_pfd": "div_pfd",
     "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vdd": "vdd_pfd", "vss": "0",
 }
-PHASE_NETS = ["ref", "div", "ref_pfd", "div_pfd", "up", "dn"]
+PHASE_NETS = ["ref", "div", "ref_pfd", "div_pfd", "up", "dn", RESET]
 PULSE_NETS = ["up", "dn"]
 
 # The phase run gives each phase error a single cycle and takes 2 ps steps.
@@ -104,7 +106,7 @@ def pfd_line(ports):
             f"{CELL} has the ports {' '.join(ports)}; missing {' '.join(missing) or 'none'}, "
             f"unknown or repeated {' '.join(unknown) or 'none'}"
         )
-    return f"Xpfd {' '.join(NETS[port] for port in ports)} {CELL}"
+    return f"{INSTANCE} {' '.join(NETS[port] for port in ports)} {CELL}"
 
 
 # ------------------------------------------------------------------------------
@@ -331,6 +333,16 @@ def path_figures(ref_delays, div_delays):
     }
 
 
+def reset_delay(up_rises, down_rises, reset_falls, window):
+    """From the later of UP's and DN's rising edges in the window to the next
+    falling edge of reset_b inside it, in ps."""
+    later = max(one_per_period("up", up_rises, [window]) + one_per_period("dn", down_rises, [window]))
+    index = bisect.bisect_right(reset_falls, later)
+    if index == len(reset_falls) or reset_falls[index] >= window[1]:
+        raise BenchError(f"reset_b does not fall between {later:.6e} s and {window[1]:.6e} s")
+    return (reset_falls[index] - later) * 1e12
+
+
 # ------------------------------------------------------------------------------
 # Gain
 # ------------------------------------------------------------------------------
@@ -487,9 +499,9 @@ class Bench:
 
     def phase(self):
         """Figures of every phase point from one run, div's edge in each
-        cycle lagging ref's by the cycle's phase error: the least pulse width
-        and the enable gates' delays in phase, and each other point's mean of
-        UP minus DN as a fraction of the period."""
+        cycle lagging ref's by the cycle's phase error: the least pulse width,
+        the enable gates' delays and the reset delay in phase, and each other
+        point's mean of UP minus DN as a fraction of the period."""
         name = "phase"
         period = 1 / self.reference
         windows = cycle_windows(self.reference, len(PHASE_POINTS))
@@ -507,6 +519,7 @@ class Bench:
             div_delays = delays("div_pfd", one_per_period("div", rises["div"], windows[:1]), rises["div_pfd"])
             figures = {"pulse_min_ps": pulse_minimum(up_widths[:1], down_widths[:1])}
             figures.update(path_figures(ref_delays, div_delays))
+            figures["reset_delay_ps"] = reset_delay(rises["up"], rises["dn"], falls[RESET], windows[0])
 
             # Phase errors
             averages = {

@@ -47,9 +47,9 @@ X1 ref enable ref_n vdd vss nand2
 # ideal phase detector from the deck's sources, or prints the parked current.
 # Each source reaches half its swing 45 ps after its corner. The enable gates
 # take 40 ps from ref and 42 ps from div, UP sets 30.5 ps and DN 30 ps after
-# their gate, and both clear 100 ps after the later one sets. UP minus DN is
-# then the phase error plus 1.5 ps. FAKE_MODE breaks the run whose deck name
-# holds FAKE_RUN.
+# their gate, reset_b falls 70 ps after the later one sets, and both clear
+# 100 ps after it. UP minus DN is then the phase error plus 1.5 ps. FAKE_MODE
+# breaks the run whose deck name holds FAKE_RUN.
 FAKE_NGSPICE = r'''
 import os, re, sys
 from pathlib import Path
@@ -85,6 +85,7 @@ if re.search(r"^save (.+)$", deck, re.MULTILINE).group(1) != vectors:
 enable = float(re.search(r"^Venable enable 0 pwl\(0 0 (\S+) ", deck, re.MULTILINE).group(1))
 GATE = {"ref": 40e-12, "div": 42e-12}
 SET = {"up": 30.5e-12, "dn": 30e-12}
+RESET_FALL = 70e-12
 RESET = 100e-12
 RAMP = 1e-12
 
@@ -110,6 +111,7 @@ for net, output in [("ref", "up"), ("div", "dn")]:
     events += [(rise, output) for rise, _ in gated]
 
 pulses = {"up": [], "dn": []}
+reset_lows = []
 high = {"up": None, "dn": None}
 clear = None
 for time, net in sorted(events) + [(2 * stop, None)]:
@@ -122,6 +124,7 @@ for time, net in sorted(events) + [(2 * stop, None)]:
         high[net] = time + SET[net]
         if None not in high.values():
             clear = max(high.values()) + RESET
+            reset_lows.append((max(high.values()) + RESET_FALL, clear + RESET_FALL))
 for name in high:
     if high[name] is not None:
         pulses[name].append((high[name], 2 * stop))
@@ -134,16 +137,29 @@ if mode == "stuck":
 intervals.update(pulses)
 if mode == "short":
     stop /= 2
+if mode == "held":
+    reset_lows = []
+
+# Nets inside the instance
+nets = [vector[2:-1] for vector in vectors.split()]
+inverted = set()
+for net in nets:
+    if "." in net:
+        instance, inner = net.split(".", 1)
+        if mode == "unknown" or inner != "reset_b" or not re.search(rf"^{instance} ", deck, re.MULTILINE | re.IGNORECASE):
+            print(f"Error: no such vector {net}")
+            sys.exit(0)
+        intervals[net] = reset_lows
+        inverted.add(net)
 
 
 def level(net, time):
     value = 0.0
     for on, off in intervals[net]:
         value += min(max((time - on) / (2 * RAMP) + 0.5, 0), 1) - min(max((time - off) / (2 * RAMP) + 0.5, 0), 1)
-    return 1.2 * value
+    return 1.2 * (1 - value if net in inverted else value)
 
 
-nets = [vector[2:-1] for vector in vectors.split()]
 points = {0.0, stop}
 for net in nets:
     for on, off in intervals[net]:
@@ -491,6 +507,13 @@ class Deck(unittest.TestCase):
         self.assertAlmostEqual(pfd.stop_time(found), 0.6e-9 + 3 * PERIOD, delta=1e-21)
         self.assertAlmostEqual(pfd.stop_time(pfd.measured_periods(REFERENCE, 32)), 0.6e-9 + 33 * PERIOD, delta=1e-21)
 
+    def test_phase_run_alone_saves_reset_b_through_the_instance(self):
+        self.assertTrue(pfd.pfd_line(PORTS).startswith(f"{pfd.INSTANCE} "))
+        self.assertEqual(pfd.RESET, "xpfd.reset_b")
+        self.assertEqual([net for net in pfd.PHASE_NETS if "." in net], ["xpfd.reset_b"])
+        self.assertNotIn(pfd.RESET, pfd.PULSE_NETS)
+        self.assertIn(" v(xpfd.reset_b)\n", pfd.transient_lines(pfd.PHASE_NETS, 2e-12, 7.9e-8, "phase.txt"))
+
     def test_run_saves_exactly_the_written_nets(self):
         self.assertEqual(
             pfd.transient_lines(["up", "dn"], 2e-12, 7.9e-8, "phase.txt"),
@@ -637,6 +660,41 @@ class Pulses(unittest.TestCase):
         for ref, div in [([], []), ([40e-12], []), ([40e-12, 40e-12], [40e-12])]:
             with self.subTest(ref=ref, div=div), self.assertRaises(BenchError):
                 pfd.path_figures(ref, div)
+
+
+class Reset(unittest.TestCase):
+    WINDOW = periods(1)[0]
+    START = WINDOW[0]
+
+    def test_reset_delay_against_a_hand_calculation(self):
+        rise = self.START + 1e-9
+        falls = [self.START - 2e-9, rise + 240e-12, rise + 5e-9]
+        self.assertAlmostEqual(pfd.reset_delay([rise], [rise], falls, self.WINDOW), 240.0, delta=1e-6)
+
+    def test_delay_runs_from_the_later_rise_in_either_order(self):
+        early, late = self.START + 1e-9, self.START + 1.03e-9
+        falls = [late + 200e-12]
+        for up, down in [(late, early), (early, late)]:
+            with self.subTest(up=up, down=down):
+                self.assertAlmostEqual(pfd.reset_delay([up], [down], falls, self.WINDOW), 200.0, delta=1e-6)
+
+    def test_edges_of_other_cycles_are_ignored(self):
+        rise = self.START + 1e-9
+        rises = [self.START - 3e-9, rise, self.WINDOW[1] + 1e-9]
+        falls = [self.START - 2.8e-9, rise + 250e-12, self.WINDOW[1] + 1.2e-9]
+        self.assertAlmostEqual(pfd.reset_delay(rises, rises, falls, self.WINDOW), 250.0, delta=1e-6)
+
+    def test_no_fall_of_reset_b_in_the_window_fails(self):
+        rise = self.START + 1e-9
+        for falls in [[], [self.START - 2e-9], [rise - 10e-12], [self.WINDOW[1]], [self.WINDOW[1] + 1e-9]]:
+            with self.subTest(falls=falls), self.assertRaises(BenchError):
+                pfd.reset_delay([rise], [rise], falls, self.WINDOW)
+
+    def test_missing_pulse_in_the_window_fails(self):
+        rise = self.START + 1e-9
+        for up, down in [([], [rise]), ([rise], []), ([rise, rise + 1e-9], [rise])]:
+            with self.subTest(up=up, down=down), self.assertRaises(BenchError):
+                pfd.reset_delay(up, down, [rise + 240e-12], self.WINDOW)
 
 
 # ------------------------------------------------------------------------------
@@ -792,7 +850,7 @@ class Parked(unittest.TestCase):
 # ------------------------------------------------------------------------------
 
 FIGURES = [
-    "pulse_min_ps", "path_skew_ps", "ref_delay_ps", "div_delay_ps", "gain_error_pct",
+    "pulse_min_ps", "path_skew_ps", "ref_delay_ps", "div_delay_ps", "reset_delay_ps", "gain_error_pct",
     "average_p5ps", "average_m5ps", "average_p100ps", "average_m100ps", "average_p2ns", "average_m2ns",
     "average_p1ns", "frequency_sense", "fast_up_ns", "fast_dn_ns", "slow_up_ns", "slow_dn_ns", "parked_ua",
 ]
@@ -844,6 +902,7 @@ class Driver(unittest.TestCase):
         self.assertAlmostEqual(figures["path_skew_ps"], 2.0, delta=1e-3)
         self.assertAlmostEqual(figures["ref_delay_ps"], 40.0, delta=1e-3)
         self.assertAlmostEqual(figures["div_delay_ps"], 42.0, delta=1e-3)
+        self.assertAlmostEqual(figures["reset_delay_ps"], 70.0, delta=1e-3)
         self.assertAlmostEqual(figures["gain_error_pct"], 30.0, delta=1e-3)
         for label, error in pfd.GAIN_POINTS + [pfd.HAND_POINT]:
             with self.subTest(label=label):
@@ -860,6 +919,10 @@ class Driver(unittest.TestCase):
         self.assertAlmostEqual(figures["parked_ua"], 0.007, delta=1e-12)
         self.assertEqual(sorted(path.name for path in self.folder.glob("*.sp")), RUNS)
         self.assertEqual(list(self.folder.glob("*.txt")), [])
+        for run in RUNS:
+            with self.subTest(run=run):
+                saved = "reset_b" in (self.folder / run).read_text()
+                self.assertEqual(saved, run == "phase.sp")
 
     def test_swapped_outputs_are_caught(self):
         figures = self.run_driver("swapped")
@@ -870,7 +933,8 @@ class Driver(unittest.TestCase):
     def test_failed_runs_fail(self):
         for mode, run in [
             ("exit", ""), ("error", ""), ("silent", ""), ("short", ""), ("flat", ""), ("stuck", ""),
-            ("garbled", ""), ("error", "phase"), ("short", "phase"), ("stuck", "phase"), ("flat", "sense_slow"),
+            ("garbled", ""), ("error", "phase"), ("short", "phase"), ("stuck", "phase"), ("unknown", "phase"),
+            ("held", "phase"), ("flat", "sense_slow"),
             ("exit", "parked_ref_high_div_low"), ("garbled", "parked_ref_low_div_high"),
         ]:
             with self.subTest(mode=mode, run=run), self.assertRaises(BenchError):
@@ -879,7 +943,8 @@ class Driver(unittest.TestCase):
 
     def test_waveforms_are_kept_when_a_measurement_fails(self):
         for mode, run, waves in [
-            ("flat", "phase", "phase.txt"), ("stuck", "phase", "phase.txt"), ("short", "sense_fast", "sense_fast.txt"),
+            ("flat", "phase", "phase.txt"), ("stuck", "phase", "phase.txt"), ("held", "phase", "phase.txt"),
+            ("short", "sense_fast", "sense_fast.txt"),
         ]:
             with self.subTest(mode=mode, run=run), self.assertRaises(BenchError):
                 self.run_driver(mode, run)
