@@ -164,6 +164,9 @@ def sense_sources(reference, ratio, stop):
     return tuple(sources)
 
 
+OPERATING_POINT = "save i(vpfd)\noption noopiter\nop\nprint i(vpfd)"
+
+
 def parked_sources(ref_level, div_level):
     levels = {"low": "dc 0", "high": "dc {vdd}"}
     if ref_level not in levels or div_level not in levels:
@@ -547,9 +550,13 @@ class Bench:
         return totals
 
     def parked(self, ref_level, div_level):
+        # ngspice's first Newton solve of the latches can stop on a state that
+        # is no solution (0.7 mA flowing back into the supply at ss_hot), so
+        # the operating point starts from gmin stepping, which agrees with
+        # the KLU solver at every corner and parked level
         name = f"parked_ref_{ref_level}_div_{div_level}"
         text = deck(self.template, self.header, self.netlist, self.pfd, parked_sources(ref_level, div_level),
-                    "dc 0", self.load, "save i(vpfd)\nop\nprint i(vpfd)")
+                    "dc 0", self.load, OPERATING_POINT)
         log = ngspice(self.folder, name, text)
         with self.named(name):
             return printed_current(log)

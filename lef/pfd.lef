@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO pfd ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 52.99 BY 7.38 ;
+    SIZE 52.99 BY 8.86 ;
     PIN ref 
         DIRECTION INOUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0.51 3.265 1.23 3.465 ; 
+                RECT 0.51 4.275 1.23 4.475 ; 
         END 
     END ref 
     PIN div 
@@ -17,7 +17,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 49.3 2.325 50.02 2.525 ; 
+                RECT 51.76 4.275 52.48 4.475 ; 
         END 
     END div 
     PIN enable 
@@ -25,7 +25,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 1.545 3.265 50.625 3.465 ; 
+                RECT 1.545 4.275 51.445 4.475 ; 
         END 
     END enable 
     PIN ref_pfd 
@@ -33,7 +33,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 3.595 2.325 10.035 2.525 ; 
+                RECT 3.595 3.335 10.035 3.535 ; 
         END 
     END ref_pfd 
     PIN div_pfd 
@@ -41,7 +41,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 37.215 2.795 52.675 2.995 ; 
+                RECT 42.955 4.745 50.215 4.945 ; 
         END 
     END div_pfd 
     PIN up 
@@ -49,7 +49,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 17.535 1.855 22.335 2.055 ; 
+                RECT 17.535 2.865 27.255 3.065 ; 
         END 
     END up 
     PIN upb 
@@ -57,7 +57,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 18.96 2.325 19.68 2.525 ; 
+                RECT 18.96 3.335 19.68 3.535 ; 
         END 
     END upb 
     PIN dn 
@@ -65,7 +65,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 21.225 2.795 35.865 2.995 ; 
+                RECT 26.145 3.335 36.275 3.535 ; 
         END 
     END dn 
     PIN dnb 
@@ -73,7 +73,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 35.77 2.325 36.49 2.525 ; 
+                RECT 34.13 2.865 34.85 3.065 ; 
         END 
     END dnb 
     PIN vdd 
@@ -81,7 +81,7 @@ MACRO pfd ;
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.255 6.84 52.735 7.14 ; 
+                RECT 0.255 8.32 52.735 8.62 ; 
         END 
     END vdd 
     PIN vss 
@@ -94,26 +94,26 @@ MACRO pfd ;
     END vss 
     OBS 
         LAYER Metal1 ;
-            RECT 0.355 0.33 52.635 6.84 ; 
+            RECT 0.355 0.33 52.635 8.32 ; 
         LAYER Metal2 ;
-            RECT 0.315 1.855 3.475 2.055 ; 
-            RECT 4.415 1.855 10.855 2.055 ; 
-            RECT 11.795 1.855 15.775 2.055 ; 
-            RECT 24.915 1.855 26.435 2.055 ; 
-            RECT 28.195 1.855 32.585 2.055 ; 
-            RECT 33.935 1.855 47.755 2.055 ; 
-            RECT 49.105 1.855 52.265 2.055 ; 
-            RECT 13.025 2.325 17.415 2.525 ; 
-            RECT 19.995 2.325 24.795 2.525 ; 
-            RECT 26.555 2.325 28.075 2.525 ; 
-            RECT 36.805 2.325 43.245 2.525 ; 
-            RECT 44.185 2.325 48.165 2.525 ; 
-            RECT 5.645 2.795 7.985 2.995 ; 
-            RECT 9.335 2.795 12.495 2.995 ; 
-            RECT 7.285 3.735 47.345 3.935 ; 
-            RECT 29.835 4.205 32.175 4.405 ; 
-            RECT 38.035 4.205 40.375 4.405 ; 
-            RECT 41.725 4.205 44.885 4.405 ; 
+            RECT 0.315 2.865 3.475 3.065 ; 
+            RECT 4.415 2.865 10.855 3.065 ; 
+            RECT 11.795 2.865 15.775 3.065 ; 
+            RECT 29.835 2.865 32.585 3.065 ; 
+            RECT 35.575 2.865 39.965 3.065 ; 
+            RECT 40.495 2.865 43.655 3.065 ; 
+            RECT 45.005 2.865 47.345 3.065 ; 
+            RECT 49.515 2.865 52.675 3.065 ; 
+            RECT 13.025 3.335 17.415 3.535 ; 
+            RECT 22.045 3.335 24.385 3.535 ; 
+            RECT 37.215 3.335 41.195 3.535 ; 
+            RECT 42.135 3.335 48.575 3.535 ; 
+            RECT 5.645 4.745 7.985 4.945 ; 
+            RECT 9.335 4.745 12.495 4.945 ; 
+            RECT 22.455 4.745 29.715 4.945 ; 
+            RECT 7.285 5.215 45.705 5.415 ; 
+            RECT 20.815 5.685 32.175 5.885 ; 
+            RECT 23.685 3.805 28.485 4.005 ; 
     END 
 END pfd 
 END LIBRARY 

@@ -306,7 +306,7 @@ class Deck(unittest.TestCase):
              pfd.transient_lines(pfd.PHASE_NETS, 2e-12, 7.9e-8, "w.txt")),
             (pfd.sense_sources(REFERENCE, pfd.SENSE_RATIOS["fast"], 3.0e-7), pfd.enable_rising(),
              pfd.transient_lines(pfd.PULSE_NETS, 20e-12, 3.0e-7, "w.txt")),
-            (pfd.parked_sources("high", "low"), "dc 0", "save i(vpfd)\nop\nprint i(vpfd)"),
+            (pfd.parked_sources("high", "low"), "dc 0", pfd.OPERATING_POINT),
         ]:
             text = pfd.deck(self.TEMPLATE, "/h.spice", "/n.spice", line, sources, enable, 5e-15, run)
             self.assertTrue(text.startswith("* pfd.sp "))
