@@ -51,6 +51,12 @@ group shared the 8 cores, so each figure is close to one core's time.
      - all five
      - 163 to 179 s
      - not estimated
+   * - pfd
+     - one transient of 79.3 ns through eight phase errors at a 2 ps largest
+       step, two runs of 302 ns at 20 ps, four DC operating points
+     - all five
+     - about 77 s
+     - not estimated
 
 The mirror and behavioural figures come from the run before the divider
 joined, whose spec group took 70 s of wall time and whose whole run took 75 s.
@@ -60,11 +66,18 @@ wall time and 32.5 core-minutes in all, of which the fault divider_no_hold took
 192 s of wall time, because it rebuilds the views and runs the divider bench
 again at every corner (about 14 core-minutes).
 
+The phase detector's figure comes from ``signoff sim signoff/lo_pll.toml pfd``
+on 2026-12-20, which ran the five corners side by side on the 8-core machine
+in 80 s of wall time and 6.4 core-minutes. Its two planted faults each
+rebuild the views and run the bench again at every corner, so the phase
+detector adds about 20 core-minutes to a whole run, and
+tests/pfd_bench.rs adds one corner, about 75 s, to ``cargo test``.
+
 ``cargo test`` took 3 min 42 s of wall time and 7.4 core-minutes on the same
 machine. Its longest test, tests/divider_bench.rs, draws the divider and runs
 ``signoff sim`` on it at tt, about 150 to 180 s of one core.
 
-CI on a clean clone held to 2 cores by taskset (section 9 of the README) took
+CI on a clean clone held to 2 cores by taskset (section 10 of the README) took
 26 min of wall time and 42.5 core-minutes in all. Its spec group took 615 s,
 its fault rerun 506 s, and the test binaries of cargo test ran for 305 s in all.
 
@@ -75,7 +88,7 @@ build, which CI runs once in ``make views`` and several times in cargo test.
 2. Whole runs
 =============
 
-The wall time of CI on a clean clone is recorded in section 9 of the README
+The wall time of CI on a clean clone is recorded in section 10 of the README
 with the commit that it ran. The closed-loop benches (loop, lock, step and
 jitter) are not built yet, and they dominate the architecture's estimate of
 190 core-minutes.

@@ -46,7 +46,11 @@ now in the architecture.
        edges are taken at ref_pfd and div_pfd, labelled in the top cell.
      - A pllgen lock test in which edges 60 ps apart must not count as
        locked, and the lock bench.
-     - open: planned with the PFD and the lock bench
+     - open: the PFD's two enable gates are identical NAND and inverter pairs,
+       mirrored in the layout, with ref_pfd and div_pfd as ports; the pfd
+       bench measures their skew at every corner (at most 2.96 ps, README
+       section 9.3) against a binding row of 5 ps, with pfd_ref_inverters as
+       its planted case; the lock bench is planned
    * - R2. Control-node parasitics left out of the phase margin
      - 60 fF at vctrl lowers the margin at ff_cold from 53.0 to 48.8 deg.
      - phase_margin could pass when it should fail.
@@ -229,8 +233,12 @@ the architecture (S1), sections 4.5, 5.2 and 7.2 (S2), sections 4.3 and 7.2
      - open: the divider holds every node that stores state at a rail while
        enable is low, and its bench takes the parked current from a DC operating point
        with the clock parked high and low at every corner, with the
-       divider_no_hold fault as its planted case; the PFD and the top cell
-       stay listed as plan:power_down:dynamic_nodes in signoff/pending
+       divider_no_hold fault as its planted case; the PFD is built from
+       static gates only, so that every node is driven to a rail while
+       enable is low, and its bench takes the parked current from four DC
+       operating points (ref and div each parked low and high) at every
+       corner; the top cell stays listed as plan:power_down:dynamic_nodes in
+       signoff/pending
    * - S4. Charge-pump mismatch sampled at tt only
      - An amplifier offset of 6 mV (3 sigma) at ss_hot, near the edge of
        triode, costs about 6%.

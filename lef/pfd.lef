@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO pfd ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 52.99 BY 8.86 ;
+    SIZE 52.99 BY 9.23 ;
     PIN ref 
         DIRECTION INOUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0.51 4.275 1.23 4.475 ; 
+                RECT 0.51 4.175 1.23 4.375 ; 
         END 
     END ref 
     PIN div 
@@ -17,7 +17,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 51.76 4.275 52.48 4.475 ; 
+                RECT 51.76 4.175 52.48 4.375 ; 
         END 
     END div 
     PIN enable 
@@ -25,7 +25,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 1.545 4.275 51.445 4.475 ; 
+                RECT 1.545 4.175 51.445 4.375 ; 
         END 
     END enable 
     PIN ref_pfd 
@@ -33,7 +33,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 3.595 3.335 10.035 3.535 ; 
+                RECT 3.595 4.645 10.035 4.845 ; 
         END 
     END ref_pfd 
     PIN div_pfd 
@@ -41,7 +41,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 42.955 4.745 50.215 4.945 ; 
+                RECT 42.955 4.645 49.395 4.845 ; 
         END 
     END div_pfd 
     PIN up 
@@ -49,7 +49,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 17.535 2.865 27.255 3.065 ; 
+                RECT 17.535 2.765 27.255 2.965 ; 
         END 
     END up 
     PIN upb 
@@ -57,7 +57,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 18.96 3.335 19.68 3.535 ; 
+                RECT 18.96 4.645 19.68 4.845 ; 
         END 
     END upb 
     PIN dn 
@@ -65,7 +65,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 26.145 3.335 36.275 3.535 ; 
+                RECT 26.145 3.705 35.455 3.905 ; 
         END 
     END dn 
     PIN dnb 
@@ -73,7 +73,7 @@ MACRO pfd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 34.13 2.865 34.85 3.065 ; 
+                RECT 33.31 4.645 34.03 4.845 ; 
         END 
     END dnb 
     PIN vdd 
@@ -81,7 +81,7 @@ MACRO pfd ;
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.255 8.32 52.735 8.62 ; 
+                RECT 0.255 8.69 52.735 8.99 ; 
         END 
     END vdd 
     PIN vss 
@@ -94,26 +94,26 @@ MACRO pfd ;
     END vss 
     OBS 
         LAYER Metal1 ;
-            RECT 0.355 0.33 52.635 8.32 ; 
+            RECT 0.355 0.33 52.635 8.69 ; 
         LAYER Metal2 ;
-            RECT 0.315 2.865 3.475 3.065 ; 
-            RECT 4.415 2.865 10.855 3.065 ; 
-            RECT 11.795 2.865 15.775 3.065 ; 
-            RECT 29.835 2.865 32.585 3.065 ; 
-            RECT 35.575 2.865 39.965 3.065 ; 
-            RECT 40.495 2.865 43.655 3.065 ; 
-            RECT 45.005 2.865 47.345 3.065 ; 
-            RECT 49.515 2.865 52.675 3.065 ; 
-            RECT 13.025 3.335 17.415 3.535 ; 
-            RECT 22.045 3.335 24.385 3.535 ; 
-            RECT 37.215 3.335 41.195 3.535 ; 
-            RECT 42.135 3.335 48.575 3.535 ; 
-            RECT 5.645 4.745 7.985 4.945 ; 
-            RECT 9.335 4.745 12.495 4.945 ; 
-            RECT 22.455 4.745 29.715 4.945 ; 
-            RECT 7.285 5.215 45.705 5.415 ; 
-            RECT 20.815 5.685 32.175 5.885 ; 
-            RECT 23.685 3.805 28.485 4.005 ; 
+            RECT 0.315 2.765 3.475 2.965 ; 
+            RECT 4.415 2.765 10.855 2.965 ; 
+            RECT 11.795 2.765 15.775 2.965 ; 
+            RECT 37.215 2.765 41.195 2.965 ; 
+            RECT 42.135 2.765 48.575 2.965 ; 
+            RECT 49.515 2.765 52.675 2.965 ; 
+            RECT 13.025 4.645 17.415 4.845 ; 
+            RECT 22.045 4.645 24.385 4.845 ; 
+            RECT 29.835 4.645 32.585 4.845 ; 
+            RECT 35.575 4.645 39.965 4.845 ; 
+            RECT 5.645 5.115 7.985 5.315 ; 
+            RECT 9.335 5.115 12.495 5.315 ; 
+            RECT 22.455 5.115 29.715 5.315 ; 
+            RECT 40.495 5.115 43.655 5.315 ; 
+            RECT 45.005 5.115 47.345 5.315 ; 
+            RECT 7.285 5.585 45.705 5.785 ; 
+            RECT 20.815 6.055 32.175 6.255 ; 
+            RECT 23.685 3.235 28.485 3.435 ; 
     END 
 END pfd 
 END LIBRARY 

@@ -253,6 +253,7 @@ fn inverter() -> RowCell {
         ports: ["a", "y", "vdd", "vss"].map(str::to_string).to_vec(),
         supply: "vdd".to_string(),
         ground: "vss".to_string(),
+        pairs: Vec::new(),
     }
 }
 

@@ -106,6 +106,7 @@ impl RowSpec {
             ports: file.ports,
             supply: file.supply,
             ground: file.ground,
+            pairs: Vec::new(),
         };
         cell.check(&tech).map_err(|error| match error.file {
             Some(_) => error,

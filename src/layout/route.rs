@@ -148,9 +148,11 @@ fn segment_of(net: &str, columns: Vec<usize>, spacing: Spacing) -> Segment {
 }
 
 /// Places the segments of the `tracked` nets on tracks from the bottom up,
-/// by the left edge, each only above the nets it must clear. A cycle of
-/// constraints is returned as the error.
-pub fn assign(demands: &[Demand], tracked: &BTreeSet<String>, spacing: Spacing) -> Result<Channel, Vec<Constraint>> {
+/// by the left edge, each only above the nets it must clear. The second net
+/// of each pair takes the track of the first where it fits there, so that
+/// mirrored nets get the same stubs and neighbours. A cycle of constraints
+/// is returned as the error.
+pub fn assign(demands: &[Demand], tracked: &BTreeSet<String>, pairs: &[(String, String)], spacing: Spacing) -> Result<Channel, Vec<Constraint>> {
     let constraints = constraints(demands);
     if let Some(found) = cycle(&constraints) {
         return Err(found);
@@ -171,20 +173,33 @@ pub fn assign(demands: &[Demand], tracked: &BTreeSet<String>, spacing: Spacing) 
         .collect();
     open.sort_by(|a, b| (a.x0, &a.net).cmp(&(b.x0, &b.net)));
 
-    // Left edge, track by track
+    // Left edge, track by track. Once the first net of a pair is placed, its
+    // partner's span is kept free on that track for the rest of the pass.
+    let partner: BTreeMap<&str, &str> = pairs.iter().map(|(first, second)| (first.as_str(), second.as_str())).collect();
+    let span: BTreeMap<String, (i64, i64)> = open.iter().map(|segment| (segment.net.clone(), (segment.x0, segment.x1))).collect();
     let mut placed: BTreeMap<String, usize> = BTreeMap::new();
     let mut segments = Vec::new();
     let mut track = 0;
     while !open.is_empty() {
         let mut end: Option<i64> = None;
+        let mut kept: Vec<(String, i64, i64)> = Vec::new();
         let mut rest = Vec::new();
         for mut segment in open {
             let below = constraints.iter().filter(|c| c.upper == segment.net && tracked.contains(&c.lower));
             let ready = below.clone().all(|c| placed.get(&c.lower).is_some_and(|&at| at < track));
-            let clear = end.is_none_or(|end| segment.x0 >= end + spacing.space);
+            let apart = |x0: i64, x1: i64| segment.x1 + spacing.space <= x0 || x1 + spacing.space <= segment.x0;
+            let clear = end.is_none_or(|end| segment.x0 >= end + spacing.space)
+                && kept.iter().all(|(net, x0, x1)| *net == segment.net || apart(*x0, *x1));
             if ready && clear {
                 end = Some(segment.x1);
                 placed.insert(segment.net.clone(), track);
+                kept.retain(|(net, _, _)| *net != segment.net);
+                if let Some(&second) = partner.get(segment.net.as_str())
+                    && let Some(&(x0, x1)) = span.get(second)
+                    && !placed.contains_key(second)
+                {
+                    kept.push((second.to_string(), x0, x1));
+                }
                 segment.track = track;
                 segments.push(segment);
             } else {
@@ -258,7 +273,7 @@ mod tests {
             demand(9, Side::Below, "c"),
         ];
         let tracked = nets(&["a", "b", "c"]);
-        let channel = assign(&demands, &tracked, SPACING).unwrap();
+        let channel = assign(&demands, &tracked, &[], SPACING).unwrap();
         let track = |net: &str| channel.segment(net).unwrap().track;
         assert!(track("a") < track("b"));
         assert_eq!(track("c"), track("a"));
@@ -274,7 +289,7 @@ mod tests {
             demand(5, Side::Above, "a"),
         ];
         let tracked = nets(&["a", "b"]);
-        let found = assign(&demands, &tracked, SPACING).unwrap_err();
+        let found = assign(&demands, &tracked, &[], SPACING).unwrap_err();
         let columns: Vec<usize> = found.iter().map(|c| c.column).collect();
         assert_eq!(found.len(), 2);
         assert!(columns.contains(&1) && columns.contains(&5));
@@ -290,12 +305,12 @@ mod tests {
             demand(3, Side::Below, "low"),
         ];
         let tracked = nets(&["top", "low"]);
-        let channel = assign(&demands, &tracked, SPACING).unwrap();
+        let channel = assign(&demands, &tracked, &[], SPACING).unwrap();
         assert!(channel.segment("low").unwrap().track < channel.segment("top").unwrap().track);
 
         // A constraint outweighs the sides
         let constrained = [demands.to_vec(), vec![demand(8, Side::Below, "top"), demand(8, Side::Above, "low")]].concat();
-        let channel = assign(&constrained, &tracked, SPACING).unwrap();
+        let channel = assign(&constrained, &tracked, &[], SPACING).unwrap();
         assert!(channel.segment("top").unwrap().track < channel.segment("low").unwrap().track);
     }
 

@@ -54,6 +54,9 @@ pub struct RowCell {
     pub ports: Vec<String>,
     pub supply: String,
     pub ground: String,
+    /// Nets drawn in mirror of each other, the second taking the first's
+    /// channel track where it fits
+    pub pairs: Vec<(String, String)>,
 }
 
 fn keyed(key: impl Into<String>, reason: impl Into<String>) -> Error {
@@ -416,7 +419,7 @@ impl RowCell {
             .filter(|(net, columns)| columns.len() > 1 || (self.ports.iter().any(|port| port == *net) && !self.is_rail(net)))
             .map(|(net, _)| net.to_string())
             .collect();
-        plan.channel = route::assign(&demands, &tracked, frame.metal2).map_err(|cycle| self.cycle_error(&plan, &cycle))?;
+        plan.channel = route::assign(&demands, &tracked, &self.pairs, frame.metal2).map_err(|cycle| self.cycle_error(&plan, &cycle))?;
         Ok(plan)
     }
 

@@ -244,6 +244,7 @@ impl Divider {
             ports,
             supply: SUPPLY.to_string(),
             ground: GROUND.to_string(),
+            pairs: Vec::new(),
         };
         Ok(Divider { spec: spec.clone(), cell })
     }

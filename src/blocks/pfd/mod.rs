@@ -69,8 +69,13 @@ type Gate<'a> = Box<dyn Fn(&mut Gates) -> Result<()> + 'a>;
 
 impl Gates {
     fn add(&mut self, prefix: &str, sizes: &Sizes, mut parts: Vec<Part>) -> Result<()> {
+        // A strip starts at its first device's source, so a lone device
+        // turns round by trading drain and source
         if self.mirrored {
             parts.reverse();
+            if let [single] = parts.as_mut_slice() {
+                std::mem::swap(&mut single.drain, &mut single.source);
+            }
         }
         self.rows.add(prefix, sizes, &parts)
     }
@@ -227,6 +232,14 @@ impl Pfd {
         let ports = [REFERENCE, DIVIDED, ENABLE, REFERENCE_GATED, DIVIDED_GATED, UP, UP_B, DOWN, DOWN_B, SUPPLY, GROUND]
             .map(str::to_string)
             .to_vec();
+        // Matching nets of the two sides, the reference's first
+        let mut pairs: Vec<(String, String)> = [(REFERENCE, DIVIDED), (REFERENCE_GATED, DIVIDED_GATED), (UP, DOWN), (UP_B, DOWN_B)]
+            .map(|(first, second)| (first.to_string(), second.to_string()))
+            .to_vec();
+        for suffix in ["g", "g_s", "m", "m_s", "mb", "mb_s", "sb", "sb_s", "q", "q_s", "qb", "qb_s"] {
+            pairs.push((reference.net(suffix), divided.net(suffix)));
+        }
+
         let rows = gates.rows;
         let cell = RowCell {
             name: spec.cell.clone(),
@@ -235,6 +248,7 @@ impl Pfd {
             ports,
             supply: SUPPLY.to_string(),
             ground: GROUND.to_string(),
+            pairs,
         };
         Ok(Pfd { spec: spec.clone(), cell })
     }

@@ -18,8 +18,10 @@ At present pllgen sizes the loop for the least drawn area on target corner
 factors, writes the sized file designs/lo_pll.sized.toml, and draws the loop
 filter's cap array (cell cap_array) and the charge pump's two current-mirror
 arrays (cells nmos_mirror_array and pmos_mirror_array) from it. It also draws
-the divider (cell divider) from the design file. A behavioural loop in ngspice
-agrees with the sizing's prediction of the bandwidth and the phase margin. Every other cell, bench and fault is listed as an open item in
+the divider (cell divider) and the phase detector with its enable gates (cell
+pfd) from the design file. A behavioural loop in ngspice agrees with the
+sizing's prediction of the bandwidth and the phase margin. Every other cell,
+bench and fault is listed as an open item in
 signoff/pending, and so is every specification row that is not met yet.
 
 ## 2. Commands
@@ -593,7 +595,152 @@ divider_parked row, and must see it fail. In the run of section 8.3 it gave
 four corners, under the bound, so the DC operating point catches the missing
 hold device at one corner of five.
 
-## 9. Sign-off state
+## 9. Phase detector
+
+The phase detector compares the reference with the divider's output and
+drives the charge pump's switches. The reference and the divider output each
+pass an identical enable gate, and each gate's output clocks a flip-flop:
+UP rises on a rising edge of ref_pfd and DN on a rising edge of div_pfd. Once
+both are high, a delayed AND of the two resets both flip-flops, so that UP
+and DN always pulse together and the charge pump has no dead zone.
+
+The cell pfd has the ports below, in the order of its netlist.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref | input | reference clock, 109.375 MHz |
+| div | input | divider output |
+| enable | input | high to run, low to hold both flip-flops in reset |
+| ref_pfd, div_pfd | output | the enable gates' outputs (ref and div while enable is high), where the lock bench takes its edges |
+| up, upb | output | UP for the charge pump's source switch, and its complement |
+| dn, dnb | output | DN for the charge pump's sink switch, and its complement |
+| vdd, vss | supply | 1.2 V and ground |
+
+### 9.1 Circuit
+
+Each enable gate is a NAND of its input and enable followed by an inverter.
+Each flip-flop is made of five static NAND gates. Two form a latch (m and
+mb) that is armed while the clock is low, a third (sb) falls when the clock
+rises on an armed latch, and the last two form the output latch (q and qb),
+which sb sets and reset_b clears. UP is an inverter on qb, so that it falls
+one gate after reset_b, and upb is an inverter on UP. The reset is a NAND of
+UP and DN, an odd number of inverters (delay_inverters, 3) and a NOR with
+the complement of enable, whose output reset_b clears both latches of both
+flip-flops. The AND's NAND has two NMOS stacks in parallel with the inputs
+in opposite order, so that UP and DN see the same load and the same delay to
+reset_b. Every size and the inverter count are in the tables [pfd],
+[pfd.gate], [pfd.flop], [pfd.output] and [pfd.reset] of designs/lo_pll.toml,
+where switch_load (5 fF) is the charge pump's switch-gate capacitance that
+the bench puts on each output until the charge pump exists.
+
+While enable is low, reset_b is low and both gates' outputs are low, so every
+node of the cell is the output of a static gate at a rail.
+
+| Node | Level while enable is low |
+|---|---|
+| ref_pfd, div_pfd | vss |
+| reset_b | vss |
+| m, mb, sb, qb of each flip-flop | vdd |
+| q, up, dn | vss |
+| upb, dnb | vdd |
+
+### 9.2 Layout
+
+The phase detector is a row cell drawn with the divider's helpers
+(section 8.2). Each gate is a group, so that its NMOS and PMOS halves lie
+above each other. From left to right it holds the reference's enable gate,
+flip-flop and drivers, the enable inverter and two delay inverters, the
+AND, the last delay inverter and the NOR, and then the divider's drivers,
+flip-flop and enable gate. The divider's side is the reference's mirrored,
+gate by gate and strip by strip, so that each pair of matching nets spans the
+same columns. The cell is 52.99 x 8.86 um (469.5 um2) and holds 78 devices.
+Its extraction carries 66.0 fF of wiring capacitance in 190 capacitors. The
+channel's tracks are assigned by the left-edge method, which is not
+symmetric, so matching nets still differ by up to 0.8 fF (div_pfd against
+ref_pfd, dn against up).
+
+### 9.3 Figures
+
+The bench, benches/pfd.sp, runs at each of the five corners on the extracted
+phase detector, driven by benches/pfd.py. ref and div each come from an
+ideal source through two bench inverters, and each output carries the
+switch load. One transient of 79.3 ns steps through phase errors of 0,
++5 ps, -5 ps, +100 ps, -100 ps, +2 ns, -2 ns and +1 ns, one reference cycle
+each after one skipped cycle, with a largest step of 2 ps. Two runs of 32
+reference cycles with div at 1.2 and 0.8 times the reference give the
+frequency sense, and four operating points with enable low give the parked
+current. A positive phase error means that ref leads. Edges are taken at
+half of VDD.
+
+The table below comes from `signoff sim signoff/lo_pll.toml pfd` on
+2026-12-20 with the sizes of commit 9698c18.
+
+| Corner | Shortest pulse | Path skew | Reset delay | Gain error | UP - DN at +5 / -5 ps | Frequency sense | Parked current |
+|---|---|---|---|---|---|---|---|
+| tt | 409.5 ps | 2.13 ps | 295.4 ps | 74.9% | 8.75 / -1.51 ps | 1 | 1.5 nA |
+| ss_hot | 587.7 ps | 2.96 ps | 425.4 ps | 106.0% | 10.30 / 0.16 ps | 1 | 1.4 nA |
+| ff_cold | 287.9 ps | 1.51 ps | 207.1 ps | 49.3% | 7.47 / -2.81 ps | 1 | 2.2 nA |
+| sf | 406.1 ps | 1.97 ps | 293.8 ps | 59.1% | 7.96 / -2.10 ps | 1 | 2.9 nA |
+| fs | 413.2 ps | 2.29 ps | 297.2 ps | 88.5% | 9.43 / -1.02 ps | 1 | 1.5 nA |
+
+The pulse goal (at least 100 ps), the path-skew row (at most 5 ps), the
+reset-delay row (at least 150 ps), the frequency-sense goal and the parked
+goal (at most 0.5 uA) hold at every corner. The gain-error goal (at most 20%)
+does not hold, and the reset delay exceeds the plan's 250 ps at every corner
+but ff_cold (section 9.4). Both stay open in signoff/pending.
+
+The operating points start from gmin stepping. ngspice's direct Newton
+solve of the latches stopped on states that are no solution at three
+corners (up to 0.71 mA flowing back into the supply at ss_hot and 100 uA at
+fs), while gmin stepping and the KLU solver agree to three digits at every
+corner and parked level.
+
+### 9.4 Gain error and reset delay
+
+The gain error is the worst deviation of the mean of UP minus DN from the
+phase error, over the six points. UP is longer than DN by a static 2.3 to
+5.2 ps over the corners, so the +5 ps point reads 7.5 to 10.3 ps. The change
+of UP minus DN from -5 to +5 ps is 10.05 to 10.45 ps, within 4.5% of the
+change of phase, and the 100 ps and 2 ns points lie within 8.5% and 0.25%, so
+there is no dead zone, and the error comes from the offset alone. Of the
+offset, 1.5 to 3.0 ps is the path skew, ref reaching ref_pfd faster than div
+reaches div_pfd, and the rest comes from the set paths of the flip-flops.
+Both follow from the channel's unequal tracks (section 9.2). A locked loop
+settles where UP and DN are equal, 2 to 5 ps from zero phase, which the lock
+row's 50 ps window holds. The goal needs a channel whose tracks are assigned
+in mirror about the AND.
+
+The reset delay runs from the later of UP and DN rising to reset_b falling.
+Gate delays spread by about 2 times between ff_cold and ss_hot, more than the
+1.67 of the plan's window of 150 to 250 ps, so no inverter count meets both
+ends. The design holds the lower bound, which keeps the pulses well above the
+charge pump's switch turn-on, at every corner.
+
+### 9.5 Hand calculation
+
+`cargo test --test pfd_bench -- --nocapture` draws the phase detector, runs
+`signoff sim` on it at tt, and compares the mean of UP minus DN at a phase
+error of +1 ns with 1 ns / 9.1429 ns = 0.109375. The bench gives 0.10973 at
+tt in the run of section 9.3 (0.3% high), and the test's bound is 2%, which
+a swapped UP and DN (-0.109) or a factor of 2 would miss.
+
+### 9.6 Faults
+
+Two planted faults run in signoff's fault check, each a patch of the
+generator under tests/faults/.
+
+| Fault | Change | Caught by |
+|---|---|---|
+| pfd_single_delay | the reset delay cut to one inverter | pfd_reset_delay (at least 150 ps) |
+| pfd_ref_inverters | two more inverters between the reference's enable gate and ref_pfd | pfd_path_skew (at most 5 ps) |
+
+With one delay inverter, a `signoff sim` of the phase detector on 2026-12-20
+(delay_inverters set to 1 in a working copy) gave a reset delay of 129.1 ps
+at ff_cold and 183.2 ps at tt. Its shortest pulse was still 211.9 ps and its
+gain error moved by under 11 points (53.8% at ff_cold), so neither the pulse
+goal nor the gain error can catch this fault, and the reset-delay row does.
+
+## 10. Sign-off state
 
 `bash .ci/run` on a clean clone of commit e8251fb, with shared/ beside it and
 an empty HOME, held to 2 of the machine's cores by taskset, took 1,563 s
@@ -608,7 +755,7 @@ phase_margin_model are met. The divider's top-frequency goal is not met
 specification is open in signoff/pending, because the blocks that its benches
 need are not drawn yet.
 
-## 10. Repository
+## 11. Repository
 
 The repository is laid out as follows.
 
