@@ -138,6 +138,18 @@ fn every_port_is_labelled_on_its_pin() {
         }
     }
 
+    // The two sides mirror each other, so each matching port lies on the
+    // same track with the same length
+    let pin = |port: &str| -> [i64; 4] {
+        let (_, x, y) = labels_on(&library, METAL2_TEXT).into_iter().find(|(name, _, _)| name == port).expect("label");
+        shapes_on(&library, "pfd", METAL2_PIN).into_iter().find(|b| b[0] <= x && x <= b[2] && b[1] <= y && y <= b[3]).expect("pin")
+    };
+    for (first, second) in [("ref_pfd", "div_pfd"), ("upb", "dnb"), ("ref", "div")] {
+        let (a, b) = (pin(first), pin(second));
+        assert_eq!((a[1], a[3]), (b[1], b[3]), "{first} and {second} lie on different tracks");
+        assert_eq!(a[2] - a[0], b[2] - b[0], "{first} and {second} differ in length");
+    }
+
     let lef = std::fs::read_to_string(out.join("lef/pfd.lef")).expect("pfd LEF");
     for (port, _, _) in &ports {
         assert!(lef.lines().any(|line| line.trim() == format!("PIN {port}")), "LEF has no pin {port}");

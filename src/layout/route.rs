@@ -315,6 +315,36 @@ mod tests {
     }
 
     #[test]
+    fn a_pair_shares_a_track_where_it_fits() {
+        // Without the pair, "left" and "right" land on different tracks,
+        // because "middle" takes the first track between them
+        let demands = [
+            demand(0, Side::Below, "left"),
+            demand(3, Side::Below, "left"),
+            demand(5, Side::Below, "middle"),
+            demand(9, Side::Below, "middle"),
+            demand(8, Side::Below, "right"),
+            demand(11, Side::Below, "right"),
+        ];
+        let tracked = nets(&["left", "middle", "right"]);
+        let channel = assign(&demands, &tracked, &[], SPACING).unwrap();
+        let track = |channel: &Channel, net: &str| channel.segment(net).unwrap().track;
+        assert_ne!(track(&channel, "left"), track(&channel, "right"));
+
+        let pairs = [("left".to_string(), "right".to_string())];
+        let channel = assign(&demands, &tracked, &pairs, SPACING).unwrap();
+        assert_eq!(track(&channel, "left"), track(&channel, "right"));
+        assert_ne!(track(&channel, "middle"), track(&channel, "left"));
+        assert_eq!(channel.tracks, 2);
+
+        // A partner that overlaps its first net takes a track of its own
+        let pairs = [("left".to_string(), "middle".to_string())];
+        let overlapping = [demands.to_vec(), vec![demand(2, Side::Below, "middle")]].concat();
+        let channel = assign(&overlapping, &tracked, &pairs, SPACING).unwrap();
+        assert_ne!(track(&channel, "left"), track(&channel, "middle"));
+    }
+
+    #[test]
     fn short_segments_take_the_least_area() {
         let segment = segment_of("a", vec![2], SPACING);
         assert!(segment.x1 - segment.x0 >= 720);

@@ -652,12 +652,15 @@ above each other. From left to right it holds the reference's enable gate,
 flip-flop and drivers, the enable inverter and two delay inverters, the
 AND, the last delay inverter and the NOR, and then the divider's drivers,
 flip-flop and enable gate. The divider's side is the reference's mirrored,
-gate by gate and strip by strip, so that each pair of matching nets spans the
-same columns. The cell is 52.99 x 8.86 um (469.5 um2) and holds 78 devices.
-Its extraction carries 66.0 fF of wiring capacitance in 190 capacitors. The
-channel's tracks are assigned by the left-edge method, which is not
-symmetric, so matching nets still differ by up to 0.8 fF (div_pfd against
-ref_pfd, dn against up).
+gate by gate and strip by strip, and a lone device is turned round by
+trading its drain and source. Each net of the divider's side is paired with
+its match on the reference's side, and the channel gives the second net of a
+pair the track of the first wherever its span is free there, so that both
+have the same stubs and the same neighbours. up and dn both reach into the
+AND, whose inputs alternate along its strip, so they overlap and take
+tracks of their own. The cell is 52.99 x 9.23 um (489.1 um2) and holds 78
+devices. Its extraction carries 65.0 fF of wiring capacitance in 194
+capacitors.
 
 ### 9.3 Figures
 
@@ -673,55 +676,66 @@ current. A positive phase error means that ref leads. Edges are taken at
 half of VDD.
 
 The table below comes from `signoff sim signoff/lo_pll.toml pfd` on
-2026-12-20 with the sizes of commit 9698c18.
+2026-12-20 with the design of commit 1b7c1a9.
 
 | Corner | Shortest pulse | Path skew | Reset delay | Gain error | UP - DN at +5 / -5 ps | Frequency sense | Parked current |
 |---|---|---|---|---|---|---|---|
-| tt | 409.5 ps | 2.13 ps | 295.4 ps | 74.9% | 8.75 / -1.51 ps | 1 | 1.5 nA |
-| ss_hot | 587.7 ps | 2.96 ps | 425.4 ps | 106.0% | 10.30 / 0.16 ps | 1 | 1.4 nA |
-| ff_cold | 287.9 ps | 1.51 ps | 207.1 ps | 49.3% | 7.47 / -2.81 ps | 1 | 2.2 nA |
-| sf | 406.1 ps | 1.97 ps | 293.8 ps | 59.1% | 7.96 / -2.10 ps | 1 | 2.9 nA |
-| fs | 413.2 ps | 2.29 ps | 297.2 ps | 88.5% | 9.43 / -1.02 ps | 1 | 1.5 nA |
+| tt | 426.1 ps | below 1e-6 ps | 307.8 ps | 10.5% | 5.53 / -4.93 ps | 1 | 1.5 nA |
+| ss_hot | 611.6 ps | below 1e-6 ps | 443.2 ps | 9.4% | 5.47 / -4.84 ps | 1 | 1.4 nA |
+| ff_cold | 299.1 ps | below 1e-6 ps | 215.3 ps | 9.3% | 5.46 / -5.04 ps | 1 | 2.2 nA |
+| sf | 421.7 ps | below 1e-6 ps | 305.2 ps | 2.5% | 5.11 / -5.12 ps | 1 | 2.9 nA |
+| fs | 430.7 ps | below 1e-6 ps | 310.2 ps | 18.5% | 5.93 / -4.77 ps | 1 | 1.5 nA |
 
-The pulse goal (at least 100 ps), the path-skew row (at most 5 ps), the
-reset-delay row (at least 150 ps), the frequency-sense goal and the parked
-goal (at most 0.5 uA) hold at every corner. The gain-error goal (at most 20%)
-does not hold, and the reset delay exceeds the plan's 250 ps at every corner
-but ff_cold (section 9.4). Both stay open in signoff/pending.
+The delays from ref to ref_pfd and from div to div_pfd are equal at each
+corner (59.9 ps at ff_cold, 82.1 ps at tt, 116.5 ps at ss_hot), because the
+two paths extract alike. The 100 ps points lie within 3.9% and the 2 ns
+points within 0.06% of the phase error. Every goal (the shortest pulse at
+least 100 ps, the gain error at most 20%, the frequency sense at least 1, the
+parked current at most 0.5 uA) and both binding rows (the path skew at most
+5 ps, the reset delay at least 150 ps) hold at every corner. The reset delay
+exceeds the plan's 250 ps at every corner but ff_cold (section 9.4).
 
 The operating points start from gmin stepping. ngspice's direct Newton
 solve of the latches stopped on states that are no solution at three
-corners (up to 0.71 mA flowing back into the supply at ss_hot and 100 uA at
-fs), while gmin stepping and the KLU solver agree to three digits at every
-corner and parked level.
+corners of an earlier sizing (up to 0.71 mA flowing back into the supply at
+ss_hot and 100 uA at fs), while gmin stepping and the KLU solver agree to
+three digits at every corner and parked level.
 
-### 9.4 Gain error and reset delay
+### 9.4 Matching and the reset delay
 
 The gain error is the worst deviation of the mean of UP minus DN from the
-phase error, over the six points. UP is longer than DN by a static 2.3 to
-5.2 ps over the corners, so the +5 ps point reads 7.5 to 10.3 ps. The change
-of UP minus DN from -5 to +5 ps is 10.05 to 10.45 ps, within 4.5% of the
-change of phase, and the 100 ps and 2 ns points lie within 8.5% and 0.25%, so
-there is no dead zone, and the error comes from the offset alone. Of the
-offset, 1.5 to 3.0 ps is the path skew, ref reaching ref_pfd faster than div
-reaches div_pfd, and the rest comes from the set paths of the flip-flops.
-Both follow from the channel's unequal tracks (section 9.2). A locked loop
-settles where UP and DN are equal, 2 to 5 ps from zero phase, which the lock
-row's 50 ps window holds. The goal needs a channel whose tracks are assigned
-in mirror about the AND.
+phase error, over the six points, so at the 5 ps points a static offset of
+1 ps between the two sides already costs 20%. The layout was matched in five
+recorded attempts, each run with `signoff sim` at the five corners.
+
+| Attempt | Layout | Gain error | Path skew |
+|---|---|---|---|
+| 1 | both sides drawn in the same order | 370 to 766% | 10.1 to 20.1 ps |
+| 2 | the divider's side in mirrored gate order | 74 to 159% | 2.6 to 5.1 ps |
+| 3 | as 2, with enable gates and latches twice as strong | 49 to 106% | 1.5 to 3.0 ps |
+| 4 | as 3, with paired nets on the same channel track | 33 to 59% | 0.9 to 1.8 ps |
+| 5 | as 4, with lone devices turned round (section 9.3) | 2.5 to 18.5% | below 1e-6 ps |
+
+In attempt 4 the enable gates' inverters still ran from source to drain on
+both sides, so ref_pfd ended two columns short of the mirror of div_pfd.
+Attempt 5 leaves UP longer than DN by 0.0 to 0.6 ps, and the rest of the
+error is a slope of 1.02 to 1.07 at 5 ps, which the schematic shows too:
+the later of UP and DN finds the AND's inner node already charged by the
+earlier one.
 
 The reset delay runs from the later of UP and DN rising to reset_b falling.
 Gate delays spread by about 2 times between ff_cold and ss_hot, more than the
 1.67 of the plan's window of 150 to 250 ps, so no inverter count meets both
 ends. The design holds the lower bound, which keeps the pulses well above the
-charge pump's switch turn-on, at every corner.
+charge pump's switch turn-on, at every corner, and the upper bound is listed
+in signoff/pending.
 
 ### 9.5 Hand calculation
 
 `cargo test --test pfd_bench -- --nocapture` draws the phase detector, runs
 `signoff sim` on it at tt, and compares the mean of UP minus DN at a phase
-error of +1 ns with 1 ns / 9.1429 ns = 0.109375. The bench gives 0.10973 at
-tt in the run of section 9.3 (0.3% high), and the test's bound is 2%, which
+error of +1 ns with 1 ns / 9.1429 ns = 0.109375. The bench gives 0.10944 at
+tt in the run of section 9.3 (0.06% high), and the test's bound is 2%, which
 a swapped UP and DN (-0.109) or a factor of 2 would miss.
 
 ### 9.6 Faults
@@ -735,10 +749,11 @@ generator under tests/faults/.
 | pfd_ref_inverters | two more inverters between the reference's enable gate and ref_pfd | pfd_path_skew (at most 5 ps) |
 
 With one delay inverter, a `signoff sim` of the phase detector on 2026-12-20
-(delay_inverters set to 1 in a working copy) gave a reset delay of 129.1 ps
-at ff_cold and 183.2 ps at tt. Its shortest pulse was still 211.9 ps and its
-gain error moved by under 11 points (53.8% at ff_cold), so neither the pulse
-goal nor the gain error can catch this fault, and the reset-delay row does.
+(delay_inverters set to 1 in a working copy of the design of section 9.3)
+gave a reset delay of 130.4 ps at ff_cold and 185.0 ps at tt. Its shortest
+pulse was still 212.6 ps and its gain error at most 15.4%, so neither the
+pulse goal nor the gain-error goal catches this fault, and the reset-delay
+row does.
 
 ## 10. Sign-off state
 
