@@ -676,7 +676,7 @@ current. A positive phase error means that ref leads. Edges are taken at
 half of VDD.
 
 The table below comes from `signoff sim signoff/lo_pll.toml pfd` on
-2026-12-20 with the design of commit 1b7c1a9.
+2026-12-20 with the design of commit 8e8674e.
 
 | Corner | Shortest pulse | Path skew | Reset delay | Gain error | UP - DN at +5 / -5 ps | Frequency sense | Parked current |
 |---|---|---|---|---|---|---|---|
@@ -712,16 +712,17 @@ recorded attempts, each run with `signoff sim` at the five corners.
 |---|---|---|---|
 | 1 | both sides drawn in the same order | 370 to 766% | 10.1 to 20.1 ps |
 | 2 | the divider's side in mirrored gate order | 74 to 159% | 2.6 to 5.1 ps |
-| 3 | as 2, with enable gates and latches twice as strong | 49 to 106% | 1.5 to 3.0 ps |
+| 3 | as 2, with stronger enable gates, output latches and reset gates | 49 to 106% | 1.5 to 3.0 ps |
 | 4 | as 3, with paired nets on the same channel track | 33 to 59% | 0.9 to 1.8 ps |
 | 5 | as 4, with lone devices turned round (section 9.3) | 2.5 to 18.5% | below 1e-6 ps |
 
 In attempt 4 the enable gates' inverters still ran from source to drain on
 both sides, so ref_pfd ended two columns short of the mirror of div_pfd.
 Attempt 5 leaves UP longer than DN by 0.0 to 0.6 ps, and the rest of the
-error is a slope of 1.02 to 1.07 at 5 ps, which the schematic shows too:
-the later of UP and DN finds the AND's inner node already charged by the
-earlier one.
+error is a slope of 1.02 to 1.07 between -5 and +5 ps. A schematic probe of
+an earlier sizing, outside the repository, gave 5.0 to 5.2 ps at the 5 ps
+points as well, so the slope is the circuit's and not the layout's. Its
+cause was not traced further.
 
 The reset delay runs from the later of UP and DN rising to reset_b falling.
 Gate delays spread by about 2 times between ff_cold and ss_hot, more than the
