@@ -55,7 +55,7 @@ group shared the 8 cores, so each figure is close to one core's time.
      - one transient of 79.3 ns through eight phase errors at a 2 ps largest
        step, two runs of 302 ns at 20 ps, four DC operating points
      - all five
-     - about 77 s
+     - about 75 s
      - not estimated
 
 The mirror and behavioural figures come from the run before the divider

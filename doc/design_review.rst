@@ -47,10 +47,11 @@ now in the architecture.
      - A pllgen lock test in which edges 60 ps apart must not count as
        locked, and the lock bench.
      - open: the PFD's two enable gates are identical NAND and inverter pairs,
-       mirrored in the layout, with ref_pfd and div_pfd as ports; the pfd
-       bench measures their skew at every corner (at most 2.96 ps, README
-       section 9.3) against a binding row of 5 ps, with pfd_ref_inverters as
-       its planted case; the lock bench is planned
+       drawn in mirror with their nets on the same channel tracks, with
+       ref_pfd and div_pfd as ports; the pfd bench measures their skew at
+       every corner (below 1e-6 ps, README section 9.3) against a binding row
+       of 5 ps, with pfd_ref_inverters as its planted case; the lock bench is
+       planned
    * - R2. Control-node parasitics left out of the phase margin
      - 60 fF at vctrl lowers the margin at ff_cold from 53.0 to 48.8 deg.
      - phase_margin could pass when it should fail.
@@ -120,7 +121,10 @@ now in the architecture.
        is listed in signoff/pending; schematic probes put a first stage fast
        enough at ss_hot over the supply goal at ff_cold while its tail
        current follows a MOS reference, so it waits for a resistor-referenced
-       current; the PFD and bias goals are planned
+       current; the pfd bench's goals (shortest pulse, gain error, frequency
+       sense, parked current) and binding rows (path skew, reset delay) hold
+       at every corner (README section 9.3), with the faults pfd_single_delay
+       and pfd_ref_inverters; the bias goal is planned
    * - R8. Order of work and the open list
      - lo_pll:faults:* hides a fault that catches nothing, and the sizing
        needs tables from later parts.
