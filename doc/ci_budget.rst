@@ -55,7 +55,7 @@ group shared the 8 cores, so each figure is close to one core's time.
      - one transient of 79.3 ns through eight phase errors at a 2 ps largest
        step, two runs of 302 ns at 20 ps, four DC operating points
      - all five
-     - about 75 s
+     - 76 to 81 s
      - not estimated
 
 The mirror and behavioural figures come from the run before the divider
@@ -66,20 +66,22 @@ wall time and 32.5 core-minutes in all, of which the fault divider_no_hold took
 192 s of wall time, because it rebuilds the views and runs the divider bench
 again at every corner (about 14 core-minutes).
 
-The phase detector's figure comes from ``signoff sim signoff/lo_pll.toml pfd``
-on 2026-12-20, which ran the five corners side by side on the 8-core machine
-in 80 s of wall time and 6.4 core-minutes. Its two planted faults each
-rebuild the views and run the bench again at every corner, so the phase
-detector adds about 20 core-minutes to a whole run, and
-tests/pfd_bench.rs adds one corner, about 75 s, to ``cargo test``.
+The phase detector's figures come from the CI run on 2 cores named below,
+where each corner's folder under build/signoff/lo_pll/spec/pfd spans 76 to
+81 s. Its two planted faults each rebuild the views and run the bench again
+at every corner, so the phase detector adds about 20 core-minutes to a whole
+run, and tests/pfd_bench.rs adds one corner (80 s in that run) to
+``cargo test``.
 
 ``cargo test`` took 3 min 42 s of wall time and 7.4 core-minutes on the same
 machine. Its longest test, tests/divider_bench.rs, draws the divider and runs
 ``signoff sim`` on it at tt, about 150 to 180 s of one core.
 
 CI on a clean clone held to 2 cores by taskset (section 10 of the README) took
-26 min of wall time and 42.5 core-minutes in all. Its spec group took 615 s,
-its fault rerun 506 s, and the test binaries of cargo test ran for 305 s in all.
+32 min 54 s of wall time and 58.1 core-minutes in all, against 26 min and 42.5
+core-minutes before the phase detector joined. Its spec group took 681 s and
+its three faults 898 s, and its longest test binaries were
+tests/divider_bench.rs (145 s) and tests/pfd_bench.rs (80 s).
 
 ``pllgen size designs/lo_pll.toml`` takes about 5 s of one core in the dev
 build, which CI runs once in ``make views`` and several times in cargo test.

@@ -758,18 +758,21 @@ row does.
 
 ## 10. Sign-off state
 
-`bash .ci/run` on a clean clone of commit e8251fb, with shared/ beside it and
-an empty HOME, held to 2 of the machine's cores by taskset, took 1,563 s
-(26 min) of wall time on 2026-12-20. It ran 173 tests, all passing, printed
+`bash .ci/run` on a clean clone of commit 001b036, with shared/ beside it and
+an empty HOME, held to 2 of the machine's cores by taskset, took 1,974 s
+(33 min) of wall time on 2026-12-20. It ran 179 tests, all passing, printed
 the sizing report, and ended in SIGNOFF OPEN. cap_array, nmos_mirror_array,
-pmos_mirror_array and divider pass drc, lvs, pex, lef and rebuilt, the sized
-file passes rebuilt against a fresh sizing, the four goals (two mirrors, the
-divider's supply and parked current) pass, the fault divider_no_hold is
-caught, and the copied limits pass lock. The rows bandwidth_model and
-phase_margin_model are met. The divider's top-frequency goal is not met
-(section 8.4) and is listed in signoff/pending. Every other row of the
-specification is open in signoff/pending, because the blocks that its benches
-need are not drawn yet.
+pmos_mirror_array, divider and pfd pass drc, lvs, pex, lef and rebuilt, the
+sized file passes rebuilt against a fresh sizing, the eight goals (two
+mirrors, the divider's supply and parked current, and the phase detector's
+pulse, gain error, frequency sense and parked current) pass, the faults
+divider_no_hold, pfd_single_delay and pfd_ref_inverters are caught, and the
+copied limits pass lock. The rows bandwidth_model, phase_margin_model,
+divider_parked, pfd_path_skew and pfd_reset_delay are met. The divider's
+top-frequency goal (section 8.4) and the upper end of the phase detector's
+reset-delay window (section 9.4) are not met and are listed in
+signoff/pending. Every other row of the specification is open in
+signoff/pending, because the blocks that its benches need are not drawn yet.
 
 ## 11. Repository
 
