@@ -16,7 +16,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from spice_text import NUMBER, BenchError, fill, subckt_ports
+from spice_text import FAILURE, NUMBER, BenchError, fill, signoff_paths, subckt_ports
 
 CELL = "cap_array"
 CORNER = "tt"
@@ -37,11 +37,6 @@ OPEN_SHIFT = 0.1           # V, vctrl above v0 in the open-loop run
 RAMP = 1e-12               # s, ramp of the held vctrl from v0 at the start
 
 ROOT = Path(__file__).resolve().parent.parent
-FAILURE = re.compile(
-    r"^\s*(?:error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-    r"unable to open|no such command|undefined parameter",
-    re.IGNORECASE | re.MULTILINE,
-)
 
 
 # ------------------------------------------------------------------------------
@@ -478,14 +473,7 @@ def main(arguments, environment):
         return
     if arguments not in ([], ["open"]):
         raise BenchError("usage: behavioural.py [open | errors EDGES]")
-    try:
-        header = Path(environment["SIGNOFF_HEADER"])
-        netlist = Path(environment["SIGNOFF_NETLIST"])
-        folder = Path(environment["SIGNOFF_DIR"])
-    except KeyError as error:
-        raise BenchError(f"{error} is not set; signoff runs this bench") from error
-    if not header.is_file():
-        raise BenchError(f"no header at {header}")
+    header, netlist, folder = signoff_paths(environment)
 
     loop = sized_loop(sized_path(environment).read_text())
     filter_text = filter_line(subckt_ports(netlist.read_text(), CELL))

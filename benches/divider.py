@@ -9,14 +9,15 @@
 import bisect
 import math
 import os
-import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from behavioural import FAILURE, rising_edges
-from spice_text import NUMBER, BenchError, fill, subckt_ports
+import spice_text
+from behavioural import rising_edges
+from spice_text import (
+    BenchError, fill, instance_line, ngspice, signoff_paths, subckt_ports, supply_voltage,
+)
 
 CELL = "divider"
 NETS = {
@@ -66,23 +67,9 @@ def design_modulus(text):
     return modulus
 
 
-def supply_voltage(environment):
-    text = environment.get("SIGNOFF_VDD", "")
-    if not re.fullmatch(NUMBER, text.strip()) or not 0 < float(text) < 10:
-        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a supply voltage")
-    return float(text)
-
-
 def divider_line(ports):
     """The divider's instance, its ports mapped by name."""
-    missing = [port for port in NETS if port not in ports]
-    unknown = [port for port in ports if port not in NETS]
-    if missing or unknown or len(ports) != len(NETS):
-        raise BenchError(
-            f"{CELL} has the ports {' '.join(ports)}; missing {' '.join(missing) or 'none'}, "
-            f"unknown or repeated {' '.join(unknown) or 'none'}"
-        )
-    return f"Xdivider {' '.join(NETS[port] for port in ports)} {CELL}"
+    return instance_line(ports, NETS, CELL, "Xdivider")
 
 
 # ------------------------------------------------------------------------------
@@ -280,12 +267,7 @@ def parked_figures(high, low):
 
 
 def printed_current(log):
-    found = re.findall(r"^\s*i\(vdivider\)\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise BenchError(f"ngspice printed i(vdivider) {len(found)} times, not once")
-    if not re.fullmatch(NUMBER, found[0]) or not math.isfinite(float(found[0])):
-        raise BenchError(f"ngspice printed i(vdivider) = {found[0]}, not a finite number")
-    return float(found[0])
+    return spice_text.printed_current(log, "vdivider")
 
 
 def report(values):
@@ -296,22 +278,6 @@ def report(values):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-
-def ngspice(folder, name, text):
-    """Output of one run, which must end without an error."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(
-        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, check=False,
-        env=dict(os.environ, OMP_NUM_THREADS="1"),
-    )
-    log = folder / f"{name}.log"
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0 or FAILURE.search(output):
-        raise BenchError(f"ngspice failed on {name}; see {log}")
-    return output
-
 
 class Bench:
     def __init__(self, template, header, netlist, divider, folder, modulus, vdd):
@@ -388,14 +354,7 @@ class Bench:
 
 
 def main(environment):
-    try:
-        header = Path(environment["SIGNOFF_HEADER"])
-        netlist = Path(environment["SIGNOFF_NETLIST"])
-        folder = Path(environment["SIGNOFF_DIR"])
-    except KeyError as error:
-        raise BenchError(f"{error} is not set; signoff runs this bench") from error
-    if not header.is_file():
-        raise BenchError(f"no header at {header}")
+    header, netlist, folder = signoff_paths(environment)
 
     modulus = design_modulus((ROOT / "designs" / "lo_pll.toml").read_text())
     divider = divider_line(subckt_ports(netlist.read_text(), CELL))

@@ -1,8 +1,19 @@
 # ==============================================================================
-# spice_text.py    netlist and number reading shared by the bench drivers
+# spice_text.py    netlist, number and run helpers shared by the benches
 # ==============================================================================
 
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FAILURE = re.compile(
+    r"^\s*(?:error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+    r"unable to open|no such command|undefined parameter",
+    re.IGNORECASE | re.MULTILINE,
+)
 
 
 class BenchError(Exception):
@@ -25,3 +36,61 @@ def fill(template, values):
     if "@" in text:
         raise BenchError("the deck template has a marker that nothing fills")
     return text
+
+
+def signoff_paths(environment):
+    """The header, the extracted netlist and the run folder that signoff gives."""
+    try:
+        header = Path(environment["SIGNOFF_HEADER"])
+        netlist = Path(environment["SIGNOFF_NETLIST"])
+        folder = Path(environment["SIGNOFF_DIR"])
+    except KeyError as error:
+        raise BenchError(f"{error} is not set; signoff runs this bench") from error
+    if not header.is_file():
+        raise BenchError(f"no header at {header}")
+    return header, netlist, folder
+
+
+def supply_voltage(environment):
+    text = environment.get("SIGNOFF_VDD", "")
+    if not re.fullmatch(NUMBER, text.strip()) or not 0 < float(text) < 10:
+        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a supply voltage")
+    return float(text)
+
+
+def instance_line(ports, nets, cell, instance):
+    """The cell's instance, its ports mapped by name onto the bench's nets."""
+    missing = [port for port in nets if port not in ports]
+    unknown = [port for port in ports if port not in nets]
+    if missing or unknown or len(ports) != len(nets):
+        raise BenchError(
+            f"{cell} has the ports {' '.join(ports)}; missing {' '.join(missing) or 'none'}, "
+            f"unknown or repeated {' '.join(unknown) or 'none'}"
+        )
+    return f"{instance} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def printed_current(log, source):
+    """The one current of a source that an operating point printed."""
+    found = re.findall(rf"^\s*i\({source}\)\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"ngspice printed i({source}) {len(found)} times, not once")
+    if not re.fullmatch(NUMBER, found[0]) or not math.isfinite(float(found[0])):
+        raise BenchError(f"ngspice printed i({source}) = {found[0]}, not a finite number")
+    return float(found[0])
+
+
+def ngspice(folder, name, text):
+    """Output of one run, which must end without an error."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(
+        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, check=False,
+        env=dict(os.environ, OMP_NUM_THREADS="1"),
+    )
+    log = folder / f"{name}.log"
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0 or FAILURE.search(output):
+        raise BenchError(f"ngspice failed on {name}; see {log}")
+    return output

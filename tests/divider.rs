@@ -7,7 +7,7 @@ mod common;
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use common::{case, files_under, labels_on, pllgen, pllgen_ok, root, scratch, shapes_on};
+use common::{case, labels_on, pllgen_ok, refused, root, scratch, shapes_on};
 use gds21::GdsLibrary;
 
 const METAL1_PIN: (i16, i16) = (8, 2);
@@ -84,19 +84,6 @@ fn modulus_4_gives_two_stages() {
 // -----------------------------------------------------------------------------
 // Refusals
 // -----------------------------------------------------------------------------
-
-fn refused(file: &str, words: &[&str]) {
-    for verb in ["netlist", "layout"] {
-        let out = scratch(&format!("refused_{verb}_{file}"));
-        let result = pllgen(&[verb, case(file).to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
-        let message = String::from_utf8_lossy(&result.stderr).to_string();
-        assert!(!result.status.success(), "{verb} {file} was accepted");
-        assert!(files_under(&out).is_empty(), "{verb} {file} left {:?}", files_under(&out));
-        for word in [file].iter().chain(words) {
-            assert!(message.contains(word), "'{word}' missing from: {message}");
-        }
-    }
-}
 
 #[test]
 fn moduli_that_no_chain_of_halvings_gives_are_refused() {

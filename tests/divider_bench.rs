@@ -7,9 +7,8 @@
 mod common;
 
 use std::collections::BTreeMap;
-use std::process::Command;
 
-use common::{bench_figures, design_table, pllgen_ok, root};
+use common::{design_table, root, simulated_at_tt};
 
 const OUT: &str = "build/signoff/lo_pll.sim.divider";
 const VDD: f64 = 1.2;
@@ -126,16 +125,9 @@ fn dynamic_current(capacitance: &BTreeMap<String, f64>, modulus: u32, input_hz: 
 }
 
 fn simulate() -> (BTreeMap<String, f64>, String) {
-    pllgen_ok(&["layout", "designs/lo_pll.toml"], &root());
-    let result = Command::new("signoff")
-        .args(["sim", "signoff/lo_pll.toml", "divider", "--corner", "tt"])
-        .current_dir(root())
-        .output()
-        .expect("the signoff command runs");
-    let output = String::from_utf8_lossy(&result.stdout).to_string() + &String::from_utf8_lossy(&result.stderr);
-    assert!(result.status.success(), "{output}");
+    let figures = simulated_at_tt("divider");
     let netlist = std::fs::read_to_string(root().join(OUT).join("netlists/divider.spice")).expect("extracted divider");
-    (bench_figures(&output, "divider", "tt"), netlist)
+    (figures, netlist)
 }
 
 // -----------------------------------------------------------------------------

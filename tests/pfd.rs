@@ -6,7 +6,7 @@ mod common;
 
 use std::path::Path;
 
-use common::{case, files_under, labels_on, pllgen, pllgen_ok, root, scratch, shapes_on};
+use common::{case, labels_on, pllgen_ok, refused, root, scratch, shapes_on};
 use gds21::GdsLibrary;
 
 const METAL1_PIN: (i16, i16) = (8, 2);
@@ -85,19 +85,6 @@ fn the_delay_takes_the_count_of_the_design() {
 // -----------------------------------------------------------------------------
 // Refusals
 // -----------------------------------------------------------------------------
-
-fn refused(file: &str, words: &[&str]) {
-    for verb in ["netlist", "layout"] {
-        let out = scratch(&format!("refused_{verb}_{file}"));
-        let result = pllgen(&[verb, case(file).to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
-        let message = String::from_utf8_lossy(&result.stderr).to_string();
-        assert!(!result.status.success(), "{verb} {file} was accepted");
-        assert!(files_under(&out).is_empty(), "{verb} {file} left {:?}", files_under(&out));
-        for word in [file].iter().chain(words) {
-            assert!(message.contains(word), "'{word}' missing from: {message}");
-        }
-    }
-}
 
 #[test]
 fn delay_counts_that_break_the_reset_are_refused() {

@@ -7,9 +7,7 @@
 
 mod common;
 
-use std::process::Command;
-
-use common::{bench_figures, design_table, pllgen_ok, root};
+use common::{design_table, simulated_at_tt};
 
 /// Phase error of the bench's hand-check point, in s
 const ERROR: f64 = 1e-9;
@@ -22,15 +20,7 @@ fn reference_period() -> f64 {
 
 #[test]
 fn mean_of_up_minus_dn_is_the_phase_error_over_the_period() {
-    pllgen_ok(&["layout", "designs/lo_pll.toml"], &root());
-    let result = Command::new("signoff")
-        .args(["sim", "signoff/lo_pll.toml", "pfd", "--corner", "tt"])
-        .current_dir(root())
-        .output()
-        .expect("the signoff command runs");
-    let output = String::from_utf8_lossy(&result.stdout).to_string() + &String::from_utf8_lossy(&result.stderr);
-    assert!(result.status.success(), "{output}");
-    let figures = bench_figures(&output, "pfd", "tt");
+    let figures = simulated_at_tt("pfd");
 
     // With ref leading by 1 ns, UP is high 1 ns longer than DN in each period
     let hand = ERROR / reference_period();

@@ -138,3 +138,32 @@ pub fn table_members(spec: &toml::Value) -> Vec<(String, usize)> {
         })
         .collect()
 }
+
+/// Both pllgen netlist and layout must refuse a case file, name it and each
+/// of `words`, and write nothing.
+pub fn refused(file: &str, words: &[&str]) {
+    for verb in ["netlist", "layout"] {
+        let out = scratch(&format!("refused_{verb}_{file}"));
+        let result = pllgen(&[verb, case(file).to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
+        let message = String::from_utf8_lossy(&result.stderr).to_string();
+        assert!(!result.status.success(), "{verb} {file} was accepted");
+        assert!(files_under(&out).is_empty(), "{verb} {file} left {:?}", files_under(&out));
+        for word in [file].iter().chain(words) {
+            assert!(message.contains(word), "'{word}' missing from: {message}");
+        }
+    }
+}
+
+/// Draws the design and runs one own bench at tt with `signoff sim`; its
+/// figures at tt.
+pub fn simulated_at_tt(bench: &str) -> BTreeMap<String, f64> {
+    pllgen_ok(&["layout", "designs/lo_pll.toml"], &root());
+    let result = Command::new("signoff")
+        .args(["sim", "signoff/lo_pll.toml", bench, "--corner", "tt"])
+        .current_dir(root())
+        .output()
+        .expect("the signoff command runs");
+    let output = String::from_utf8_lossy(&result.stdout).to_string() + &String::from_utf8_lossy(&result.stderr);
+    assert!(result.status.success(), "{output}");
+    bench_figures(&output, bench, "tt")
+}

@@ -693,7 +693,7 @@ points within 0.06% of the phase error. Every goal (the shortest pulse at
 least 100 ps, the gain error at most 20%, the frequency sense at least 1, the
 parked current at most 0.5 uA) and both binding rows (the path skew at most
 5 ps, the reset delay at least 150 ps) hold at every corner. The reset delay
-exceeds the plan's 250 ps at every corner but ff_cold (section 9.4).
+exceeds the architecture's 250 ps at every corner but ff_cold (section 9.4).
 
 The operating points start from gmin stepping. ngspice's direct Newton
 solve of the latches stopped on states that are no solution at three
@@ -726,7 +726,7 @@ cause was not traced further.
 
 The reset delay runs from the later of UP and DN rising to reset_b falling.
 Gate delays spread by about 2 times between ff_cold and ss_hot, more than the
-1.67 of the plan's window of 150 to 250 ps, so no inverter count meets both
+1.67 of the architecture's window of 150 to 250 ps, so no inverter count meets both
 ends. The design holds the lower bound, which keeps the pulses well above the
 charge pump's switch turn-on, at every corner, and the upper bound is listed
 in signoff/pending.
