@@ -227,27 +227,8 @@ def deck(template, header, netlist, pfd, sources, enable, load, run):
 
 def waveforms(text, nets):
     """Time and each net's voltage, by name, from wrdata's columns."""
-    names = ["time"] + [f"v({net})" for net in nets]
-    lines = text.splitlines()
-    if not lines or lines[0].split() != names:
-        raise BenchError(f"the waveform file does not start with {' '.join(names)}")
-    columns = [[] for _ in names]
-    for line_number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(names):
-            raise BenchError(f"waveform file line {line_number} is garbled: {line.strip()!r}")
-        if not all(map(math.isfinite, values)):
-            raise BenchError(f"waveform file line {line_number} is not finite")
-        if columns[0] and values[0] < columns[0][-1]:
-            raise BenchError(f"waveform file line {line_number} goes back in time")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise BenchError("the waveform file holds fewer than two points")
-    return columns[0], dict(zip(nets, columns[1:]))
+    times, columns = spice_text.wrdata_columns(text, [f"v({net})" for net in nets])
+    return times, {net: columns[f"v({net})"] for net in nets}
 
 
 def falling_edges(times, values, threshold):

@@ -80,6 +80,31 @@ def printed_current(log, source):
     return float(found[0])
 
 
+def wrdata_columns(text, vectors):
+    """Time and each vector's values, by name, from wrdata's columns."""
+    names = ["time"] + list(vectors)
+    lines = text.splitlines()
+    if not lines or lines[0].split() != names:
+        raise BenchError(f"the waveform file does not start with {' '.join(names)}")
+    columns = [[] for _ in names]
+    for line_number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(names):
+            raise BenchError(f"waveform file line {line_number} is garbled: {line.strip()!r}")
+        if not all(map(math.isfinite, values)):
+            raise BenchError(f"waveform file line {line_number} is not finite")
+        if columns[0] and values[0] < columns[0][-1]:
+            raise BenchError(f"waveform file line {line_number} goes back in time")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise BenchError("the waveform file holds fewer than two points")
+    return columns[0], dict(zip(vectors, columns[1:]))
+
+
 def ngspice(folder, name, text):
     """Output of one run, which must end without an error."""
     path = folder / f"{name}.sp"

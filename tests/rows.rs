@@ -9,7 +9,7 @@ use std::path::Path;
 
 use common::{case, files_under, labels_on, pllgen, pllgen_ok, root, scratch, shapes_on};
 use gds21::{GdsElement, GdsLibrary};
-use pllgen::layout::rows::{RowCell, Strip, StripDevice};
+use pllgen::layout::rows::{Resistor, RowCell, Strip, StripDevice};
 use pllgen::tech::Tech;
 
 type Box4 = [i64; 4];
@@ -21,6 +21,9 @@ const NWELL: (i16, i16) = (31, 0);
 const METAL1: (i16, i16) = (8, 0);
 const VIA1: (i16, i16) = (19, 0);
 const METAL1_PIN: (i16, i16) = (8, 2);
+const SALBLOCK: (i16, i16) = (28, 0);
+const EXTBLOCK: (i16, i16) = (111, 0);
+const POLYRES: (i16, i16) = (128, 0);
 const METAL2_PIN: (i16, i16) = (10, 2);
 const METAL1_TEXT: i16 = 8;
 const METAL2_TEXT: i16 = 10;
@@ -250,6 +253,7 @@ fn inverter() -> RowCell {
         name: "inverter".to_string(),
         nmos: vec![strip("vss", "XMN")],
         pmos: vec![strip("vdd", "XMP")],
+        resistors: Vec::new(),
         ports: ["a", "y", "vdd", "vss"].map(str::to_string).to_vec(),
         supply: "vdd".to_string(),
         ground: "vss".to_string(),
@@ -291,4 +295,111 @@ fn descriptions_are_checked_before_drawing() {
 
     let names: BTreeSet<String> = inverter().circuit(&tech).unwrap().instances.into_iter().map(|i| i.name).collect();
     assert_eq!(names, BTreeSet::from(["XMN".to_string(), "XMP".to_string()]));
+}
+
+// -----------------------------------------------------------------------------
+// Resistors
+// -----------------------------------------------------------------------------
+
+/// The inverter with a resistor from its output to a port of its own.
+fn loaded() -> RowCell {
+    let mut cell = inverter();
+    cell.ports.insert(2, "z".to_string());
+    cell.resistors.push(Resistor {
+        name: "XR".to_string(),
+        a: "y".to_string(),
+        b: "z".to_string(),
+        w: 500,
+        l: 2000,
+        bars: 2,
+        group: 0,
+    });
+    cell
+}
+
+/// Four bars in series from vdd to y, each netlisted as drawn.
+#[test]
+fn a_resistor_is_placed_and_netlisted() {
+    let cell = "rows_resistor";
+    let out = build("resistor", cell);
+    let spice = std::fs::read_to_string(out.join("netlist").join(format!("{cell}.spice"))).unwrap();
+    let bars: Vec<&str> = spice.lines().filter(|line| line.contains(" rppd ")).collect();
+    assert_eq!(
+        bars,
+        [
+            "XR10 vdd xr1_1 vss rppd w=0.5u l=3u",
+            "XR11 xr1_1 xr1_2 vss rppd w=0.5u l=3u",
+            "XR12 xr1_2 xr1_3 vss rppd w=0.5u l=3u",
+            "XR13 xr1_3 y vss rppd w=0.5u l=3u",
+        ]
+    );
+
+    // Bodies as long as l between the SalBlock's edges, side by side
+    let library = GdsLibrary::load(out.join("gds").join(format!("{cell}.gds"))).unwrap();
+    let mut bodies = shapes_on(&library, cell, POLYRES);
+    bodies.sort_unstable();
+    assert_eq!(bodies.len(), 4, "{bodies:?}");
+    assert!(bodies.iter().all(|body| body[2] - body[0] == 500 && body[3] - body[1] == 3000), "{bodies:?}");
+    assert!(bodies.windows(2).all(|pair| pair[0][2] < pair[1][0] && pair[0][1] == pair[1][1]), "{bodies:?}");
+    let salblocks = shapes_on(&library, cell, SALBLOCK);
+    assert_eq!(salblocks.len(), 1);
+    assert_eq!((salblocks[0][1], salblocks[0][3]), (bodies[0][1], bodies[0][3]));
+    let extblocks = shapes_on(&library, cell, EXTBLOCK);
+    assert!(bodies.iter().all(|body| extblocks.iter().any(|block| inside(block, body))));
+
+    // The bars' tops at the channel side of the NMOS Activ, and an NMOS pair beside them
+    let activs = shapes_on(&library, cell, ACTIV);
+    let nmos_top = activs.iter().filter(|activ| activ[3] - activ[1] == 1000).map(|activ| activ[3]).max().unwrap();
+    let polys = shapes_on(&library, cell, GATPOLY);
+    let bar_tops: BTreeSet<i64> = polys.iter().filter(|poly| poly[2] - poly[0] == 500).map(|poly| poly[3]).collect();
+    assert_eq!(bar_tops, BTreeSet::from([nmos_top]));
+    assert_eq!(drawn_gates(&library, cell), [(1000, 130), (1000, 130)]);
+}
+
+#[test]
+fn resistor_sizes_are_checked() {
+    let tech = Tech::load(Path::new(&root().join("tech/sg13g2_lv.toml"))).unwrap();
+    let reason = |cell: RowCell| {
+        let error = cell.check(&tech).expect_err("refused");
+        format!("{}: {}", error.key.unwrap_or_default(), error.reason)
+    };
+    assert!(loaded().check(&tech).is_ok());
+    let names: Vec<String> = loaded().circuit(&tech).unwrap().instances.into_iter().map(|i| i.name).collect();
+    assert_eq!(names, ["XMN", "XMP", "XR0", "XR1"]);
+
+    let mut odd = loaded();
+    odd.resistors[0].bars = 3;
+    assert!(reason(odd).starts_with("resistors[0].bars: bars = 3 is odd"));
+
+    let mut none = loaded();
+    none.resistors[0].bars = 0;
+    assert!(reason(none).starts_with("resistors[0].bars: bars = 0"));
+
+    let mut narrow = loaded();
+    narrow.resistors[0].w = 450;
+    let message = reason(narrow);
+    assert!(message.starts_with("resistors[0].w") && message.contains("Rppd.a"), "{message}");
+
+    let mut short = loaded();
+    short.resistors[0].l = 400;
+    assert!(reason(short).contains("Rppd.e"));
+
+    let mut long = loaded();
+    long.resistors[0].l = 30_000;
+    let message = reason(long);
+    assert!(message.starts_with("resistors[0].l") && message.contains("LU.b"), "{message}");
+
+    let mut unnamed = loaded();
+    unnamed.resistors[0].name = "R1".to_string();
+    assert!(reason(unnamed).starts_with("resistors[0].name: 'R1' is no instance name"));
+
+    let mut clash = loaded();
+    clash.nmos[0].devices[0].name = "XR1".to_string();
+    assert!(reason(clash).starts_with("resistors[0].name: bar 'XR1' has the name at nmos[0].devices[0].name"));
+}
+
+#[test]
+fn a_bad_resistor_size_is_refused() {
+    refused("rows_resistor_odd.toml", &["rows_resistor_odd.toml", "resistors[0].size.bars", "odd"]);
+    refused("rows_resistor_bad_width.toml", &["rows_resistor_bad_width.toml", "resistors[0].size.w"]);
 }

@@ -6,7 +6,8 @@ use std::collections::BTreeMap;
 
 use crate::error::{Error, Result};
 use crate::layout::mos::{MosSize, Polarity};
-use crate::layout::rows::{Strip, StripDevice};
+use crate::layout::rows::{Resistor, Strip, StripDevice};
+use crate::layout::rppd::ResistorSize;
 
 /// Sizes of one group of devices, by role.
 pub type Sizes = BTreeMap<String, MosSize>;
@@ -65,6 +66,7 @@ pub fn strip(prefix: &str, sizes: &Sizes, parts: &[Part]) -> Result<Strip> {
 pub struct Rows {
     pub nmos: Vec<Strip>,
     pub pmos: Vec<Strip>,
+    pub resistors: Vec<Resistor>,
     group: usize,
     polarity: fn(&str) -> Polarity,
 }
@@ -72,7 +74,7 @@ pub struct Rows {
 impl Rows {
     /// Empty rows, with the polarity of each role
     pub fn new(polarity: fn(&str) -> Polarity) -> Rows {
-        Rows { nmos: Vec::new(), pmos: Vec::new(), group: 0, polarity }
+        Rows { nmos: Vec::new(), pmos: Vec::new(), resistors: Vec::new(), group: 0, polarity }
     }
 
     pub fn next_group(&mut self) {
@@ -87,5 +89,18 @@ impl Rows {
             Polarity::P => self.pmos.push(strip),
         }
         Ok(())
+    }
+
+    /// An rppd resistor from a to b in the NMOS row, as instance X{NAME}.
+    pub fn resistor(&mut self, name: &str, a: &str, b: &str, size: ResistorSize) {
+        self.resistors.push(Resistor {
+            name: format!("X{}", name.to_uppercase()),
+            a: a.to_string(),
+            b: b.to_string(),
+            w: size.w,
+            l: size.l,
+            bars: size.bars,
+            group: self.group,
+        });
     }
 }

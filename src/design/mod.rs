@@ -6,6 +6,7 @@ pub mod divider;
 pub mod loop_file;
 pub mod loop_input;
 pub mod pfd;
+pub mod resistor;
 pub mod row_file;
 pub mod sized;
 

@@ -6,9 +6,10 @@ use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
+use super::resistor::{resistor_size, RawResistorSize};
 use super::{read, technology_path, toml_reason};
 use crate::error::{Error, Result};
-use crate::layout::rows::{RowCell, Strip, StripDevice};
+use crate::layout::rows::{Resistor, RowCell, Strip, StripDevice};
 use crate::tech::Tech;
 use crate::units::parse_nm;
 
@@ -30,6 +31,8 @@ struct RowFile {
     nmos: Vec<RawStrip>,
     #[serde(default)]
     pmos: Vec<RawStrip>,
+    #[serde(default)]
+    resistors: Vec<RawResistor>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -49,6 +52,17 @@ struct RawDevice {
     name: String,
     gate: String,
     right: String,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawResistor {
+    name: String,
+    a: String,
+    b: String,
+    size: RawResistorSize,
+    #[serde(default)]
+    group: usize,
 }
 
 fn default_supply() -> String {
@@ -99,10 +113,16 @@ impl RowSpec {
                 })
                 .collect()
         };
+        let mut resistors = Vec::new();
+        for (index, raw) in file.resistors.into_iter().enumerate() {
+            let size = resistor_size(path, &tech, &format!("resistors[{index}].size"), &raw.size)?;
+            resistors.push(Resistor { name: raw.name, a: raw.a, b: raw.b, w: size.w, l: size.l, bars: size.bars, group: raw.group });
+        }
         let cell = RowCell {
             name: file.cell,
             nmos: strips("nmos", file.nmos)?,
             pmos: strips("pmos", file.pmos)?,
+            resistors,
             ports: file.ports,
             supply: file.supply,
             ground: file.ground,

@@ -14,6 +14,7 @@ use crate::error::{Error, Result};
 pub mod mos;
 pub mod route;
 pub mod rows;
+pub mod rppd;
 
 // -----------------------------------------------------------------------------
 // Geometry

@@ -5,12 +5,14 @@
 // routing channel, the PMOS row in its NWell, and the supply rail over an
 // ntap strip. Both rows share one column grid. The NMOS row is drawn in
 // local coordinates with its Activ tops at y = 0 and the channel above, and
-// the PMOS row is the same drawing mirrored about the channel.
+// the PMOS row is the same drawing mirrored about the channel. Resistors
+// stand in the NMOS row as upright rppd bars whose tops meet y = 0.
 
 use std::collections::{BTreeMap, BTreeSet};
 
 use super::mos::{spread, MosSize, Polarity};
 use super::route::{self, Channel, Constraint, Demand, Side, Spacing};
+use super::rppd::ResistorSize;
 use super::{Cell, Obstruction, PinShape, PinUse, Rect};
 use crate::circuit::{microns, Instance, Subckt};
 use crate::design::valid_name;
@@ -45,11 +47,45 @@ pub struct Strip {
     pub group: usize,
 }
 
+/// An rppd resistor of upright bars in series in the NMOS row, joined
+/// alternately at the bottom and the top, so that with an even count both
+/// ends come out at the channel side. Lengths in nm; the group is a strip's.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Resistor {
+    pub name: String,
+    pub a: String,
+    pub b: String,
+    pub w: i64,
+    pub l: i64,
+    pub bars: u32,
+    pub group: usize,
+}
+
+impl Resistor {
+    pub fn size(&self) -> ResistorSize {
+        ResistorSize { w: self.w, l: self.l, bars: self.bars }
+    }
+
+    /// Instance names of the bars, from a to b.
+    pub fn bar_names(&self) -> Vec<String> {
+        (0..self.bars).map(|bar| format!("{}{bar}", self.name)).collect()
+    }
+
+    /// Nets from a through the inner nodes to b.
+    pub fn nodes(&self) -> Vec<String> {
+        let mut nodes = vec![self.a.clone()];
+        nodes.extend((1..self.bars).map(|bar| format!("{}_{bar}", self.name.to_lowercase())));
+        nodes.push(self.b.clone());
+        nodes
+    }
+}
+
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct RowCell {
     pub name: String,
     pub nmos: Vec<Strip>,
     pub pmos: Vec<Strip>,
+    pub resistors: Vec<Resistor>,
     /// Netlist order, rails included
     pub ports: Vec<String>,
     pub supply: String,
@@ -78,11 +114,19 @@ fn valid_instance(name: &str) -> bool {
         && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
-/// A diffusion or gate of a strip, in column order.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Kind {
+    Diffusion,
+    Gate,
+    /// The top head of a resistor's end bar
+    Head,
+}
+
+/// A diffusion or gate of a strip in column order, or a resistor's end.
 #[derive(Clone, Debug)]
 struct Terminal {
     net: String,
-    gate: bool,
+    kind: Kind,
     device: String,
     key: String,
 }
@@ -104,12 +148,28 @@ struct PlacedStrip {
     step: usize,
 }
 
+/// A resistor's first bar column and the columns from bar to bar.
+#[derive(Clone, Debug)]
+struct PlacedResistor {
+    index: usize,
+    first: usize,
+    step: usize,
+}
+
+/// What lies past the outer column of a strip or resistor: its Activ or bar.
+#[derive(Clone, Copy, Debug)]
+struct Edge {
+    past: i64,
+    resistor: bool,
+}
+
 #[derive(Clone, Debug)]
 struct Plan {
     columns: usize,
     nmos: BTreeMap<usize, Slot>,
     pmos: BTreeMap<usize, Slot>,
     strips: Vec<PlacedStrip>,
+    resistors: Vec<PlacedResistor>,
     ground_feed: Option<usize>,
     supply_feed: Option<usize>,
     channel: Channel,
@@ -144,8 +204,10 @@ impl RowCell {
         net == self.supply || net == self.ground
     }
 
+    /// MOS fingers and resistor bars.
     pub fn device_count(&self) -> usize {
-        self.nmos.iter().chain(&self.pmos).map(|strip| strip.devices.len()).sum()
+        let bars: usize = self.resistors.iter().map(|resistor| resistor.bars as usize).sum();
+        self.nmos.iter().chain(&self.pmos).map(|strip| strip.devices.len()).sum::<usize>() + bars
     }
 
     /// Diffusions and gates of one strip, left to right.
@@ -154,23 +216,35 @@ impl RowCell {
         let key = format!("{}[{index}]", table(polarity));
         let first = strip.devices.first().map(|device| device.name.clone()).unwrap_or_default();
         let mut terminals =
-            vec![Terminal { net: strip.left.clone(), gate: false, device: first, key: format!("{key}.left") }];
+            vec![Terminal { net: strip.left.clone(), kind: Kind::Diffusion, device: first, key: format!("{key}.left") }];
         for (at, device) in strip.devices.iter().enumerate() {
             let device_key = format!("{key}.devices[{at}]");
             terminals.push(Terminal {
                 net: device.gate.clone(),
-                gate: true,
+                kind: Kind::Gate,
                 device: device.name.clone(),
                 key: format!("{device_key}.gate"),
             });
             terminals.push(Terminal {
                 net: device.right.clone(),
-                gate: false,
+                kind: Kind::Diffusion,
                 device: device.name.clone(),
                 key: format!("{device_key}.right"),
             });
         }
         terminals
+    }
+
+    /// Both ends of a resistor, a on its first bar and b on its last.
+    fn ends(&self, index: usize) -> [Terminal; 2] {
+        let resistor = &self.resistors[index];
+        let end = |net: &String, field: &str| Terminal {
+            net: net.clone(),
+            kind: Kind::Head,
+            device: resistor.name.clone(),
+            key: format!("resistors[{index}].{field}"),
+        };
+        [end(&resistor.a, "a"), end(&resistor.b, "b")]
     }
 
     fn all_terminals(&self) -> Vec<Terminal> {
@@ -179,6 +253,9 @@ impl RowCell {
             for index in 0..self.strips(polarity).len() {
                 all.extend(self.terminals(polarity, index));
             }
+        }
+        for index in 0..self.resistors.len() {
+            all.extend(self.ends(index));
         }
         all
     }
@@ -249,6 +326,26 @@ impl RowCell {
                 }
             }
         }
+
+        // Resistors, their sizes and the names of their bars
+        for (index, resistor) in self.resistors.iter().enumerate() {
+            let key = format!("resistors[{index}]");
+            if !valid_instance(&resistor.name) {
+                return Err(keyed(
+                    format!("{key}.name"),
+                    format!("'{}' is no instance name: the kit's rppd is a subcircuit, so names begin with X", resistor.name),
+                ));
+            }
+            resistor.size().check(tech).map_err(|error| {
+                let field = error.key.unwrap_or_else(|| "w".to_string());
+                keyed(format!("{key}.{field}"), error.reason)
+            })?;
+            for bar in resistor.bar_names() {
+                if let Some(other) = names.insert(bar.to_lowercase(), format!("{key}.name")) {
+                    return Err(keyed(format!("{key}.name"), format!("bar '{bar}' has the name at {other}")));
+                }
+            }
+        }
         for terminal in self.all_terminals() {
             if !valid_name(&terminal.net) {
                 return Err(keyed(
@@ -265,12 +362,22 @@ impl RowCell {
                 return Err(keyed(format!("ports[{at}]"), format!("port '{port}' is used by no device")));
             }
         }
-        for terminal in terminals.iter().filter(|terminal| terminal.gate) {
-            let driven = terminals.iter().any(|other| !other.gate && other.net == terminal.net);
+        for terminal in terminals.iter().filter(|terminal| terminal.kind == Kind::Gate) {
+            let driven = terminals.iter().any(|other| other.kind != Kind::Gate && other.net == terminal.net);
             if !driven && !self.ports.contains(&terminal.net) {
                 return Err(keyed(
                     &terminal.key,
                     format!("net '{}' reaches only gates and is no port, so it would float", terminal.net),
+                ));
+            }
+        }
+        for (index, resistor) in self.resistors.iter().enumerate() {
+            let inner = resistor.nodes();
+            let inner = &inner[1..inner.len() - 1];
+            if let Some(taken) = terminals.iter().find(|terminal| inner.contains(&terminal.net)) {
+                return Err(keyed(
+                    format!("resistors[{index}].name"),
+                    format!("net '{}' at {} is also an inner node of {}", taken.net, taken.key, resistor.name),
                 ));
             }
         }
@@ -313,6 +420,27 @@ impl RowCell {
                 }
             }
         }
+
+        // One rppd per bar, its bulk at ground
+        if !self.resistors.is_empty() {
+            let model = &tech
+                .rppd
+                .as_ref()
+                .ok_or_else(|| Error::at_key(&tech.path, "rppd", "the technology names no poly resistor"))?
+                .model;
+            for resistor in &self.resistors {
+                let params = vec![("w".to_string(), microns(resistor.w)), ("l".to_string(), microns(resistor.l))];
+                let nodes = resistor.nodes();
+                for (bar, name) in resistor.bar_names().into_iter().enumerate() {
+                    instances.push(Instance {
+                        name,
+                        nets: vec![nodes[bar].clone(), nodes[bar + 1].clone(), self.ground.clone()],
+                        model: model.clone(),
+                        params: params.clone(),
+                    });
+                }
+            }
+        }
         Ok(Subckt { name: self.name.clone(), ports: self.ports.clone(), instances })
     }
 
@@ -320,15 +448,18 @@ impl RowCell {
     // Placement and channel
     // -------------------------------------------------------------------------
 
-    /// The net that a slot takes into the channel, if any.
+    /// The net that a slot takes into the channel, if any. A resistor's end
+    /// goes there even on the rail, since a stripe down to the rail would
+    /// cross the bar's lower strap.
     fn routed<'a>(&self, polarity: Polarity, slot: &'a Slot) -> Option<&'a str> {
         let net = slot.terminal.net.as_str();
-        (slot.terminal.gate || (slot.contacted && net != self.rail(polarity))).then_some(net)
+        let own_rail = slot.terminal.kind == Kind::Diffusion && net == self.rail(polarity);
+        (slot.terminal.kind != Kind::Diffusion || (slot.contacted && !own_rail)).then_some(net)
     }
 
     fn plan(&self, tech: &Tech) -> Result<Plan> {
         self.check_description(tech)?;
-        let frame = Frame::new(tech)?;
+        let frame = Frame::new(tech, !self.resistors.is_empty())?;
         frame.check_reach(self)?;
 
         // A diffusion that occurs once and is no port is a series node
@@ -345,17 +476,21 @@ impl RowCell {
                     .terminals(polarity, index)
                     .into_iter()
                     .map(|terminal| {
-                        let contacted = !terminal.gate && contacted(&terminal.net);
+                        let contacted = terminal.kind == Kind::Diffusion && contacted(&terminal.net);
                         Slot { terminal, contacted, w }
                     })
                     .collect();
                 rows.push((polarity, index, slots));
             }
         }
+        let ends: Vec<[Slot; 2]> = (0..self.resistors.len())
+            .map(|index| self.ends(index).map(|terminal| Slot { terminal, contacted: true, w: 0 }))
+            .collect();
 
         // Rails that the channel carries, fed at the cell's ends
         let in_channel = |rail: &str| {
             rows.iter().any(|(polarity, _, slots)| slots.iter().any(|slot| self.routed(*polarity, slot) == Some(rail)))
+                || ends.iter().flatten().any(|slot| slot.terminal.net == rail)
         };
         let feed_ground = in_channel(&self.ground);
         let feed_supply = in_channel(&self.supply);
@@ -367,15 +502,17 @@ impl RowCell {
             nmos: BTreeMap::new(),
             pmos: BTreeMap::new(),
             strips: Vec::new(),
+            resistors: Vec::new(),
             ground_feed: feed_ground.then_some(0),
             supply_feed: None,
             channel: Channel::default(),
         };
         let mut end = 0;
-        let groups = self.nmos.iter().chain(&self.pmos).map(|strip| strip.group).max().unwrap_or(0);
+        let strip_groups = self.nmos.iter().chain(&self.pmos).map(|strip| strip.group);
+        let groups = strip_groups.chain(self.resistors.iter().map(|resistor| resistor.group)).max().unwrap_or(0);
 
-        // Where each row goes on, and the Activ past the centre of its last column
-        let mut cursor: [(usize, Option<i64>); 2] = [(start, None), (start, None)];
+        // Where each row goes on, and what lies past the centre of its last column
+        let mut cursor: [(usize, Option<Edge>); 2] = [(start, None), (start, None)];
         for group in 0..=groups {
             if group > 0 {
                 // A group starts clear of every strip before it, in both rows
@@ -392,7 +529,7 @@ impl RowCell {
                 let mut trial = plan.clone();
                 let mut trial_cursor = cursor;
                 trial_cursor[1].0 += offset;
-                let trial_end = self.place_group(&frame, &rows, group, &mut trial, &mut trial_cursor);
+                let trial_end = self.place_group(&frame, &rows, &ends, group, &mut trial, &mut trial_cursor);
                 if offset == GROUP_SHIFTS || route::cycle(&route::constraints(&self.demands(&trial))).is_none() {
                     plan = trial;
                     cursor = trial_cursor;
@@ -423,9 +560,17 @@ impl RowCell {
         Ok(plan)
     }
 
-    /// Places one group's strips from the cursor of each row, and returns the
-    /// last column used.
-    fn place_group(&self, frame: &Frame, rows: &[(Polarity, usize, Vec<Slot>)], group: usize, plan: &mut Plan, cursor: &mut [(usize, Option<i64>); 2]) -> usize {
+    /// Places one group's strips from the cursor of each row, the NMOS row's
+    /// resistors after its strips, and returns the last column used.
+    fn place_group(
+        &self,
+        frame: &Frame,
+        rows: &[(Polarity, usize, Vec<Slot>)],
+        ends: &[[Slot; 2]],
+        group: usize,
+        plan: &mut Plan,
+        cursor: &mut [(usize, Option<Edge>); 2],
+    ) -> usize {
         let mut end = 0;
         for (row, polarity) in [Polarity::N, Polarity::P].into_iter().enumerate() {
             let (mut next, mut previous) = cursor[row];
@@ -433,7 +578,7 @@ impl RowCell {
             for (_, index, slots) in rows.iter().filter(|(side, index, _)| *side == polarity && in_group(index)) {
                 let strip = &self.strips(polarity)[*index];
                 let step = frame.step(strip.l);
-                let extension = frame.extension(strip.l, step);
+                let extension = Edge { past: frame.extension(strip.l, step), resistor: false };
                 if let Some(before) = previous {
                     next += frame.gap(before, extension);
                 }
@@ -449,6 +594,28 @@ impl RowCell {
                 next += (slots.len() - 1) * step;
                 end = end.max(next);
                 previous = Some(extension);
+            }
+            if polarity == Polarity::P {
+                cursor[row] = (next, previous);
+                continue;
+            }
+
+            // Resistors keep their halo inside the cell at both ends
+            for (index, resistor) in self.resistors.iter().enumerate().filter(|(_, resistor)| resistor.group == group) {
+                let edge = Edge { past: frame.bar_half(resistor.w), resistor: true };
+                let inside = frame.columns(frame.halo(resistor.w) - frame.pitch / 2);
+                next = match previous {
+                    Some(before) => next + frame.gap(before, edge),
+                    None => next.max(inside),
+                };
+                let step = frame.bar_step(resistor.w);
+                let [a, b] = ends[index].clone();
+                plan.nmos.insert(next, a);
+                plan.resistors.push(PlacedResistor { index, first: next, step });
+                next += (resistor.bars as usize - 1) * step;
+                plan.nmos.insert(next, b);
+                end = end.max(next + inside);
+                previous = Some(edge);
             }
             cursor[row] = (next, previous);
         }
@@ -477,7 +644,11 @@ impl RowCell {
     fn cycle_error(&self, plan: &Plan, cycle: &[Constraint]) -> Error {
         let describe = |polarity: Polarity, column: usize| match plan.slots(polarity).get(&column) {
             Some(slot) => {
-                let kind = if slot.terminal.gate { "gate" } else { "diffusion" };
+                let kind = match slot.terminal.kind {
+                    Kind::Diffusion => "diffusion",
+                    Kind::Gate => "gate",
+                    Kind::Head => "end",
+                };
                 format!("{kind} of {}", slot.terminal.device)
             }
             None => "the rail feed".to_string(),
@@ -521,12 +692,17 @@ impl RowCell {
 
     pub fn layout(&self, tech: &Tech) -> Result<Cell> {
         let plan = self.plan(tech)?;
-        let frame = Frame::new(tech)?;
-        let rows = Rows::new(&frame, &plan, [self.widest(Polarity::N), self.widest(Polarity::P)], &self.facing(tech, &frame, &plan)?);
+        let frame = Frame::new(tech, !self.resistors.is_empty())?;
+        let rows = Rows::new(&frame, &plan, [self.depth(&frame, Polarity::N), self.widest(Polarity::P)], &self.facing(tech, &frame, &plan)?);
         let mut cell = Cell::new(&self.name);
 
         for placed in &plan.strips {
             self.draw_strip(tech, &frame, &rows, placed, &plan, &mut cell)?;
+        }
+        if let Some(bars) = &frame.bars {
+            for placed in &plan.resistors {
+                self.draw_resistor(tech, &frame, bars, placed, &mut cell)?;
+            }
         }
         self.draw_columns(tech, &frame, &rows, &plan, &mut cell)?;
         self.draw_ties(tech, &frame, &rows, &plan, &mut cell)?;
@@ -537,6 +713,16 @@ impl RowCell {
 
     fn widest(&self, polarity: Polarity) -> i64 {
         self.strips(polarity).iter().map(|strip| strip.w).max().unwrap_or(0)
+    }
+
+    /// The NMOS row grows to its longest resistor, up to the latch-up reach
+    /// of its Activ, rather than refusing a bar that its strips leave no room for.
+    fn depth(&self, frame: &Frame, polarity: Polarity) -> i64 {
+        let bars = self.resistors.iter().map(|resistor| frame.resistor_depth(resistor.l));
+        match polarity {
+            Polarity::N => bars.fold(self.widest(polarity), i64::max),
+            Polarity::P => self.widest(polarity),
+        }
     }
 
     /// A strip's Activ in local coordinates.
@@ -562,7 +748,74 @@ impl RowCell {
                 }
             }
         }
+
+        // PMOS stubs over a resistor's upper pads and straps, bar ends aside
+        let Some(bars) = &frame.bars else { return Ok(facing) };
+        for placed in &plan.resistors {
+            let resistor = &self.resistors[placed.index];
+            let last = placed.first + (resistor.bars as usize - 1) * placed.step;
+            let (left, _) = bars.pad_span(tech, frame.bar_left(resistor.w, placed.first), resistor.w);
+            let (_, right) = bars.pad_span(tech, frame.bar_left(resistor.w, last), resistor.w);
+            for (column, slot) in plan.slots(Polarity::P) {
+                let x = *column as i64 * frame.pitch;
+                let near = x + frame.stripe / 2 + frame.metal1_space > left && x - frame.stripe / 2 - frame.metal1_space < right;
+                if !near || *column == placed.first || *column == last {
+                    continue;
+                }
+                if let Some(segment) = self.routed(Polarity::P, slot).and_then(|net| plan.channel.segment(net)) {
+                    facing.push((Polarity::N, bars.pad.1, segment.track));
+                }
+            }
+        }
         Ok(facing)
+    }
+
+    /// Bars with their heads, pads and straps, and the layers that make them rppd.
+    fn draw_resistor(&self, tech: &Tech, frame: &Frame, bars: &Bars, placed: &PlacedResistor, cell: &mut Cell) -> Result<()> {
+        let resistor = &self.resistors[placed.index];
+        let w = resistor.w;
+        let bottom = -(2 * bars.head + resistor.l);
+        let lefts: Vec<i64> =
+            (0..resistor.bars as usize).map(|bar| frame.bar_left(w, placed.first + bar * placed.step)).collect();
+        let (first, last) = (lefts[0], lefts[lefts.len() - 1] + w);
+
+        // Bars, contacts and pads
+        let gatpoly = tech.gds("gatpoly")?;
+        let polyres = tech.gds("polyres")?;
+        let cont = tech.gds("cont")?;
+        let metal1 = tech.gds("metal1")?;
+        let bottom_pad = (bottom - bars.pad.1, bottom - bars.pad.0);
+        let lower_contact = bottom + bars.contact_inset;
+        let upper_contact = -bars.contact_inset - frame.contact;
+        let mut pads = Vec::new();
+        for left in &lefts {
+            cell.rect(gatpoly, Rect::new(*left, bottom, left + w, 0));
+            cell.rect(polyres, Rect::new(*left, bottom + bars.head, left + w, -bars.head));
+            for x in spread(tech, left + bars.contact_inset, w - 2 * bars.contact_inset, frame.contact, frame.contact_space) {
+                for y in [lower_contact, upper_contact] {
+                    cell.rect(cont, Rect::new(x, y, x + frame.contact, y + frame.contact));
+                }
+            }
+            let (x0, x1) = bars.pad_span(tech, *left, w);
+            for (y0, y1) in [bottom_pad, bars.pad] {
+                cell.rect(metal1, Rect::new(x0, y0, x1, y1));
+            }
+            pads.push((x0, x1));
+        }
+
+        // Straps, at the bottom after the first bar, then in turn
+        for (bar, pair) in pads.windows(2).enumerate() {
+            let (y0, y1) = if bar % 2 == 0 { bottom_pad } else { bars.pad };
+            cell.rect(metal1, Rect::new(pair[0].0, y0, pair[1].1, y1));
+        }
+
+        // SalBlock over the bodies; pSD and EXTBlock over the bars
+        let body = Rect::new(first, bottom + bars.head, last, -bars.head);
+        cell.rect(tech.gds("salblock")?, Rect::new(body.x0 - bars.salblock, body.y0, body.x1 + bars.salblock, body.y1));
+        let implant = Rect::new(first, bottom, last, 0).grow(bars.implant);
+        cell.rect(tech.gds("psd")?, implant);
+        cell.rect(tech.gds("extblock")?, implant);
+        Ok(())
     }
 
     fn draw_strip(&self, tech: &Tech, frame: &Frame, rows: &Rows, placed: &PlacedStrip, plan: &Plan, cell: &mut Cell) -> Result<()> {
@@ -623,10 +876,11 @@ impl RowCell {
                     continue;
                 }
                 let Some(slot) = plan.slots(polarity).get(&column) else { continue };
-                let local = match slot.terminal.gate {
-                    true => frame.pad,
-                    false if slot.contacted => frame.diffusion_span(tech, slot.w)?,
-                    false => continue,
+                let local = match slot.terminal.kind {
+                    Kind::Gate => frame.pad,
+                    Kind::Head => frame.bars.as_ref().map_or(frame.pad, |bars| bars.pad),
+                    Kind::Diffusion if slot.contacted => frame.diffusion_span(tech, slot.w)?,
+                    Kind::Diffusion => continue,
                 };
                 let span = rows.place_span(polarity, local);
                 match self.routed(polarity, slot) {
@@ -796,6 +1050,90 @@ struct Frame {
     metal2: Spacing,
     /// Latch-up reach to the tie, NMOS (LU.b) and PMOS (LU.a), with the rules' names
     tie_reach: [(i64, String); 2],
+    gatpoly_space: i64,
+    /// Resistor sizes, read only for a cell that has resistors
+    bars: Option<Bars>,
+}
+
+/// Sizes of rppd bars, in local y of the NMOS row where a bar's top is at 0.
+#[derive(Clone, Debug)]
+struct Bars {
+    /// From a bar's end to its body: the contact's poly enclosure, the
+    /// contact and its space to the SalBlock
+    head: i64,
+    /// From a bar's edge to its contacts
+    contact_inset: i64,
+    /// Local y span of the Metal1 pad over the upper contacts
+    pad: (i64, i64),
+    contact: i64,
+    contact_space: i64,
+    contact_endcap: i64,
+    /// pSD and EXTBlock past the bar
+    implant: i64,
+    /// SalBlock past the bar's sides
+    salblock: i64,
+    /// Least space from a bar to unrelated Activ, and to another resistor's bar
+    to_activ: i64,
+    to_bar: i64,
+    /// From a bar's lower end down to the ptap's top edge
+    below: i64,
+    /// Least distance of the PMOS Activ above the NMOS Activ
+    rows_apart: i64,
+}
+
+impl Bars {
+    fn new(tech: &Tech, frame: &Frame) -> Result<Bars> {
+        let contact_inset = tech.rule("gatpoly_enclose_cont")?;
+        let head = contact_inset + frame.contact + tech.rule("rppd_salblock_cont")?;
+        let implant = tech.rule("rppd_psd_enclose")?.max(tech.rule("rppd_extb_enclose")?);
+        let salblock = tech.rule("salblock_extension")?;
+        let contact_endcap = frame.contact_endcap;
+        let pad = (-contact_inset - frame.contact - contact_endcap, -contact_inset + contact_endcap);
+
+        // Implants apart, and the SalBlock clear of Activ and of another SalBlock
+        let implant_space = tech.rule("psd_space")?.max(tech.rule("extblock_space_psd")?);
+        let to_activ = [implant + tech.rule("psd_space_nactiv")?, salblock + tech.rule("salblock_space_other")?, tech.rule("gatpoly_space_activ")?]
+            .into_iter()
+            .max()
+            .unwrap_or_default();
+        let to_bar = (2 * implant + implant_space).max(2 * salblock + tech.rule("salblock_space")?);
+
+        // Down to the ptap's implant and Metal1, and up to the PMOS implant
+        let below = [
+            implant + implant_space + frame.tie_implant,
+            frame.metal1_space - pad.1,
+            tech.rule("gatpoly_space_activ")?,
+        ]
+        .into_iter()
+        .max()
+        .unwrap_or_default();
+        let psd_ends = tech.rule("psd_enclose_pgate")?.max(tech.rule("psd_enclose_nwell")?);
+        let rows_apart = (implant + implant_space + psd_ends).max(implant + tech.rule("nwell_enclose_pactiv")?);
+
+        Ok(Bars {
+            head,
+            contact_inset,
+            pad,
+            contact: frame.contact,
+            contact_space: frame.contact_space,
+            contact_endcap,
+            implant,
+            salblock,
+            to_activ,
+            to_bar,
+            below,
+            rows_apart,
+        })
+    }
+
+    /// The x span of a bar's pads, over its contacts.
+    fn pad_span(&self, tech: &Tech, left: i64, w: i64) -> (i64, i64) {
+        let contacts = spread(tech, left + self.contact_inset, w - 2 * self.contact_inset, self.contact, self.contact_space);
+        match (contacts.first(), contacts.last()) {
+            (Some(first), Some(last)) => (first - self.contact_endcap, last + self.contact + self.contact_endcap),
+            _ => (left, left + w),
+        }
+    }
 }
 
 fn round_up(value: i64, step: i64) -> i64 {
@@ -803,7 +1141,7 @@ fn round_up(value: i64, step: i64) -> i64 {
 }
 
 impl Frame {
-    fn new(tech: &Tech) -> Result<Frame> {
+    fn new(tech: &Tech, resistors: bool) -> Result<Frame> {
         let grid = tech.grid();
         let contact = tech.rule("cont_size")?;
         let via = tech.rule("via1_size")?;
@@ -869,7 +1207,7 @@ impl Frame {
         .max()
         .unwrap_or_default();
 
-        Ok(Frame {
+        let mut frame = Frame {
             grid,
             pitch,
             track_pitch,
@@ -900,7 +1238,13 @@ impl Frame {
                 (tech.rule("tie_reach")?, tech.rule_name("tie_reach")?.to_string()),
                 (tech.rule("nwell_tie_reach")?, tech.rule_name("nwell_tie_reach")?.to_string()),
             ],
-        })
+            gatpoly_space: tech.rule("gatpoly_space")?,
+            bars: None,
+        };
+        if resistors {
+            frame.bars = Some(Bars::new(tech, &frame)?);
+        }
+        Ok(frame)
     }
 
     /// From a gate's column centre to its left edge, on the grid.
@@ -920,10 +1264,43 @@ impl Frame {
         (self.contact / 2 + self.activ_enclosure).max(self.activ_extension - to_gate)
     }
 
-    /// Columns between the last diffusion of one strip and the first of the next.
-    fn gap(&self, before: i64, after: i64) -> usize {
-        let need = before + after + self.activ_space;
-        (((need + self.pitch - 1) / self.pitch) as usize).max(2)
+    /// Columns between the outer column of one strip or resistor and the
+    /// first of the next.
+    fn gap(&self, before: Edge, after: Edge) -> usize {
+        let space = match (&self.bars, before.resistor, after.resistor) {
+            (Some(bars), true, true) => bars.to_bar,
+            (Some(bars), true, false) | (Some(bars), false, true) => bars.to_activ,
+            _ => self.activ_space,
+        };
+        self.columns(before.past + after.past + space).max(2)
+    }
+
+    /// Whole columns that span a length.
+    fn columns(&self, nm: i64) -> usize {
+        ((nm.max(0) + self.pitch - 1) / self.pitch) as usize
+    }
+
+    fn bar_half(&self, w: i64) -> i64 {
+        round_up(w, 2 * self.grid) / 2
+    }
+
+    fn bar_left(&self, w: i64, column: usize) -> i64 {
+        column as i64 * self.pitch - self.bar_half(w)
+    }
+
+    /// Columns from bar to bar, with GatPoly space between them.
+    fn bar_step(&self, w: i64) -> usize {
+        self.columns(w + self.gatpoly_space).max(1)
+    }
+
+    /// From a resistor's outer column to where unrelated Activ may begin.
+    fn halo(&self, w: i64) -> i64 {
+        self.bar_half(w) + self.bars.as_ref().map_or(0, |bars| bars.to_activ)
+    }
+
+    /// The NMOS finger width whose row holds a bar of length l.
+    fn resistor_depth(&self, l: i64) -> i64 {
+        self.bars.as_ref().map_or(0, |bars| 2 * bars.head + l + bars.below - self.tie_gap[0])
     }
 
     /// Lower edges of the contacts of a diffusion column, in local y.
@@ -948,6 +1325,19 @@ impl Frame {
             let strips = cell.strips(polarity);
             let Some((index, strip)) = strips.iter().enumerate().max_by_key(|(_, strip)| strip.w) else { continue };
             let reach = strip.w + self.tie_gap[row];
+            let longest = cell.resistors.iter().enumerate().max_by_key(|(_, resistor)| resistor.l);
+            if let Some((bar, resistor)) = longest.filter(|_| polarity == Polarity::N) {
+                let deep = self.resistor_depth(resistor.l) + self.tie_gap[row];
+                if deep > reach && deep > *limit {
+                    return Err(keyed(
+                        format!("resistors[{bar}].l"),
+                        format!(
+                            "bars {} nm long deepen the NMOS row until its Activ lies {deep} nm from its {tie} strip, beyond the {limit} nm of {rule}",
+                            resistor.l
+                        ),
+                    ));
+                }
+            }
             if reach > *limit {
                 return Err(keyed(
                     format!("{}[{index}].w", table(polarity)),
@@ -992,6 +1382,9 @@ impl Rows {
         let track_y = |track: usize| first_track + track as i64 * frame.track_pitch;
 
         let mut pmos_base = frame.rows_apart;
+        if let (Some(bars), false) = (&frame.bars, plan.resistors.is_empty()) {
+            pmos_base = pmos_base.max(bars.rows_apart);
+        }
         if plan.channel.tracks > 0 {
             pmos_base = pmos_base.max(track_y(plan.channel.tracks - 1) + frame.pad.1 - frame.landing);
         }

@@ -241,6 +241,7 @@ impl Divider {
             name: spec.cell.clone(),
             nmos: rows.nmos,
             pmos: rows.pmos,
+            resistors: rows.resistors,
             ports,
             supply: SUPPLY.to_string(),
             ground: GROUND.to_string(),

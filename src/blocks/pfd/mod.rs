@@ -245,6 +245,7 @@ impl Pfd {
             name: spec.cell.clone(),
             nmos: rows.nmos,
             pmos: rows.pmos,
+            resistors: rows.resistors,
             ports,
             supply: SUPPLY.to_string(),
             ground: GROUND.to_string(),

@@ -471,6 +471,15 @@ vdd and vss on the Metal1 rails, and the signals on their Metal2 tracks.
 strips, with its SPICE, GDS and LEF (see tests/cases/rows_inverter.toml and
 tests/cases/rows_groups.toml).
 
+A row cell may also hold rppd resistors (`[[resistors]]` in a row file,
+`Rows::resistor` in a block). Each stands in the NMOS row as an even number of
+upright bars on the column grid, joined in series by Metal1 straps alternately
+at the bottom and the top, so that both ends come out at the channel side and
+are routed like diffusions. The netlist holds one rppd per bar, its bulk at
+ground. The bars' tops meet the NMOS Activ's, and the NMOS row grows to the
+longest bar, up to the latch-up reach of its Activ (LU.b). See
+tests/cases/rows_resistor.toml.
+
 The divider is 72.655 x 12.99 um (943.8 um2) and holds 82 devices. Its
 extraction carries 144.6 fF of wiring capacitance in 319 capacitors, of which
 5 to 8 fF load each CML output.
@@ -555,9 +564,10 @@ goes as 1 / (mobility R^2), so that the lower mobility of the hot corner
 offsets its higher resistance (a hand estimate from the kit's corner
 resistances, not yet simulated), or the reference current of the planned
 bias cell (plan:cell:bias). The re-sized stage also needs its latch ratio
-set again for sf, where it failed at 2 GHz. The row cell has no resistor yet, and
-the divider keeps the committed sizes until such a reference exists; the
-goal stays open with the best figures above.
+set again for sf, where it failed at 2 GHz. Row cells can now hold rppd bars
+(section 8.2), but no resistor-referenced tail current has been designed for
+the divider, which keeps the committed sizes; the goal stays open with the
+best figures above.
 
 ### 8.5 Hand calculations
 
