@@ -26,22 +26,24 @@ NETS = {
     "vctrl": "vctrl", "enable": "enable", "clk_p": "clk_p", "clk_n": "clk_n", "out_p": "out_p",
     "out_n": "out_n", "vdd": "vdd_core", "vdd_buffer": "vdd_buffer", "vss": "0",
 }
-DIVIDER_NETS = {"clk_p": "clk_p", "clk_n": "clk_n", "enable": "enable", "div": "div", "vdd": "vdd_divider", "vss": "0"}
+DIVIDER_NETS = {
+    "clk_p": "clk_p", "clk_n": "clk_n", "enable": "enable_divider", "div": "div", "vdd": "vdd_divider", "vss": "0",
+}
 KICK_NETS = ("ring1_p", "ring1_n")     # first ring cell's outputs, inside the instance
 
 # Every hold of a run has one length, and the figures of a hold come from its
 # last part. The first hold of each run lets the ring start and is not
 # measured. At the bench's largest step the frequency at one point moved by
 # less than 0.1% against a 1 ps run (README section 10.3).
-HOLD = 3e-9                # s, each level of vctrl
+HOLD = 2.5e-9              # s, each level of vctrl
 SETTLE = 1e-9              # s, from the start of a hold to its window
-ENABLE_TIME = 0.1e-9       # s, enable starts to rise in hold 0
+ENABLE_TIME = 0.1e-9       # s, the divider's enable starts to rise in hold 0
 ENABLE_EDGE = 50e-12       # s
 KICK_DELAY = 0.2e-9        # s, from the start of a hold to its kick
 KICK_CURRENT = 20e-6       # A, into one side of the first cell and out of the other
 KICK_WIDTH = 20e-12        # s
 LARGEST_STEP = 3e-12       # s
-DIVIDER_HOLDS = 9          # holds at VDD, for two divider periods at the top frequency
+DIVIDER_HOLDS = 11         # holds at VDD, for two whole divider periods from 3.8 GHz
 MIN_PERIODS = 3            # periods in a window that make an oscillation
 REGULARITY = 0.02          # largest deviation of a period from the window's mean
 COVER = 1.5                # periods from a rise to either end of a window
@@ -121,8 +123,9 @@ def window(hold):
 
 
 def enable_rising():
-    """Enable low at the operating point, where every buffer is parked at a
-    rail, then high for the rest of the run."""
+    """The divider's enable: low at the operating point, where the balanced
+    ring leaves the clock buffers at their threshold and a running divider's
+    latches would have no solution, then high."""
     return f"pwl(0 0 {ENABLE_TIME:.9e} 0 {ENABLE_TIME + ENABLE_EDGE:.9e} {{vdd}})"
 
 
@@ -263,7 +266,9 @@ def staircase_control(vdd, waves, vectors):
     """Hold 0 starts the ring at the first level; holds 1 to 61 climb the
     staircase until a window holds MIN_PERIODS + 1 rises of out_p that reach
     both rails; then each point of POINTS takes one hold and VDD takes
-    DIVIDER_HOLDS. The run ends at the last breakpoint."""
+    DIVIDER_HOLDS. A ring that oscillates nowhere on the staircase is not
+    held at the points, which lie on it. The run ends at the last
+    breakpoint."""
     total = 1 + len(STAIRCASE) + len(POINTS) + DIVIDER_HOLDS
     threshold, low, high = vdd / 2, SWING * vdd, (1 - SWING) * vdd
     lines = [
@@ -308,17 +313,17 @@ def staircase_control(vdd, waves, vectors):
     ]
     levels = [volts(level) for level in POINTS] + [vdd]
     lengths = [1] * len(POINTS) + [DIVIDER_HOLDS]
-    lines.append("let next = steps + 1")
+    lines += ["let next = steps + 1", "if found eq 1"]
     for level, length in zip(levels, lengths):
         lines += [
-            f"alter vctrl dc = {level:.6f}",
-            f"let pause = (next + {length}) * {HOLD:.9e}",
-            "stop when time > $&pause",
-            "resume",
-            "delete all",
-            f"let next = next + {length}",
+            f"  alter vctrl dc = {level:.6f}",
+            f"  let pause = (next + {length}) * {HOLD:.9e}",
+            "  stop when time > $&pause",
+            "  resume",
+            "  delete all",
+            f"  let next = next + {length}",
         ]
-    lines.append(f"wrdata {waves} {' '.join(vectors)}")
+    lines += ["end", f"wrdata {waves} {' '.join(vectors)}"]
     return "\n".join(lines)
 
 
@@ -356,12 +361,13 @@ def staircase_result(log):
     return int(steps), bool(found)
 
 
-def deck(template, header, netlist, vco, divider, kick, start, enable, load, run):
+def deck(template, header, netlist, vco, divider, kick, start, enables, load, run):
     values = {
         "HEADER": str(header),
         "NETLIST": str(netlist),
         "START": f"{start:.6f}",
-        "ENABLE": enable,
+        "ENABLE": enables[0],
+        "DIVIDER_ENABLE": enables[1],
         "VCO": vco,
         "DIVIDER": divider,
         "LOAD": f"{load:.6e}",
@@ -395,10 +401,10 @@ class Bench:
         self.modulus = modulus
         self.load = load
 
-    def run(self, name, start, enable, control, vectors):
+    def run(self, name, start, enables, control, vectors):
         waves = self.folder / f"{name}.txt"
         waves.unlink(missing_ok=True)
-        text = deck(self.template, self.header, self.netlist, *self.lines, start, enable, self.load, control)
+        text = deck(self.template, self.header, self.netlist, *self.lines, start, enables, self.load, control)
         log = ngspice(self.folder, name, text)
         if not waves.is_file():
             raise BenchError(f"{name}: ngspice wrote no waveforms; see {self.folder / (name + '.log')}")
@@ -410,7 +416,7 @@ class Bench:
         name = "staircase"
         vectors = saved(["out_p", "clk_p", "div"])
         control = staircase_control(self.vdd, f"{name}.txt", vectors)
-        log, waves, times, columns = self.run(name, volts(STAIRCASE[0]), enable_rising(), control, vectors)
+        log, waves, times, columns = self.run(name, volts(STAIRCASE[0]), ("dc {vdd}", enable_rising()), control, vectors)
         steps, found = staircase_result(log)
 
         frequencies = [oscillation(times, columns["v(out_p)"], window(hold), self.vdd) for hold in range(1, steps + 1)]
@@ -427,6 +433,9 @@ class Bench:
             figures["f_low_ghz"] = first[1] / 1e9
             figures["f_low_control_v"] = volts(level)
             points.append((level, first[1]))
+        if not found:
+            waves.unlink()
+            return figures, points
         next_hold = steps + 1
         for level in POINTS:
             frequency = oscillation(times, columns["v(out_p)"], window(next_hold), self.vdd)
@@ -444,31 +453,43 @@ class Bench:
         return figures, points
 
     def gain(self, centre):
-        """Kvco, currents and swing at centre (mV)."""
+        """Kvco, currents and swing at centre (mV), and the frequencies of
+        the holds either side."""
         name = "kvco"
-        levels = [volts(centre - KVCO_OFFSET), volts(centre), volts(centre + KVCO_OFFSET)]
+        offsets = [-2 * KVCO_OFFSET, -KVCO_OFFSET, 0, KVCO_OFFSET, 2 * KVCO_OFFSET]
+        levels = [volts(centre + offset) for offset in offsets]
         vectors = saved(["out_p", "out_n"], ["vcore", "vbuffer"])
         control = fixed_control(levels, f"{name}.txt", vectors)
-        _, _, times, columns = self.run(name, levels[0], enable_rising(), control, vectors)
+        _, _, times, columns = self.run(name, levels[0], ("dc {vdd}", enable_rising()), control, vectors)
 
-        below, at, above = (oscillation(times, columns["v(out_p)"], window(hold), self.vdd) for hold in (1, 2, 3))
+        frequencies = {
+            offset: oscillation(times, columns["v(out_p)"], window(hold), self.vdd)
+            for hold, offset in enumerate(offsets, start=1)
+        }
+        at = frequencies[0]
         if at is None or abs(at / self.target - 1) > 0.02:
             raise BenchError(f"{name}: {volts(centre):.4f} V gives {at}, not {self.target:.4e} Hz within 2%")
-        span = whole_periods(times, columns["v(out_p)"], window(2), self.vdd)
-        return {
-            "kvco_ghz_per_v": gain(below, above, KVCO_OFFSET),
+        centre_hold = offsets.index(0) + 1
+        span = whole_periods(times, columns["v(out_p)"], window(centre_hold), self.vdd)
+        figures = {
+            "kvco_ghz_per_v": gain(frequencies[-KVCO_OFFSET], frequencies[KVCO_OFFSET], KVCO_OFFSET),
             "control_v": volts(centre),
             "f_control_ghz": at / 1e9,
             "core_ma": mean_current(times, columns["i(vcore)"], span) * 1e3,
             "buffer_ma": mean_current(times, columns["i(vbuffer)"], span) * 1e3,
-            "swing_ok": swing_ok(times, columns["v(out_p)"], columns["v(out_n)"], window(2), self.vdd),
+            "swing_ok": swing_ok(times, columns["v(out_p)"], columns["v(out_n)"], window(centre_hold), self.vdd),
         }
+        for offset, frequency in frequencies.items():
+            if offset != 0 and frequency is not None:
+                label = f"m{-offset}" if offset < 0 else f"p{offset}"
+                figures[f"f_{label}mv_ghz"] = frequency / 1e9
+        return figures
 
     def parked(self):
         """Current of the VCO's two supplies with enable low and vctrl at vss."""
         name = "parked"
         control = "save i(vcore) i(vbuffer)\nop\nprint i(vcore)\nprint i(vbuffer)"
-        text = deck(self.template, self.header, self.netlist, *self.lines, 0.0, "dc 0", self.load, control)
+        text = deck(self.template, self.header, self.netlist, *self.lines, 0.0, ("dc 0", "dc 0"), self.load, control)
         log = ngspice(self.folder, name, text)
         currents = [spice_text.printed_current(log, source) for source in ("vcore", "vbuffer")]
         return {"parked_ua": sum(abs(current) for current in currents) * 1e6}

@@ -23,10 +23,12 @@ Vbench   vdd_bench   0 {vdd}
 * ------------------------------------------------------------------------------
 * Control and enable
 * ------------------------------------------------------------------------------
-* The control script alters vctrl between holds.
+* The control script alters vctrl between holds. The VCO is enabled from the
+* operating point on and the divider from the start of the run.
 
-Vctrl   vctrl  0 dc @START@
-Venable enable 0 @ENABLE@
+Vctrl            vctrl          0 dc @START@
+Venable          enable         0 @ENABLE@
+Venable_divider  enable_divider 0 @DIVIDER_ENABLE@
 
 * ------------------------------------------------------------------------------
 * VCO, divider and loads

@@ -77,11 +77,27 @@ run, and tests/pfd_bench.rs adds one corner (80 s in that run) to
 machine. Its longest test, tests/divider_bench.rs, draws the divider and runs
 ``signoff sim`` on it at tt, about 150 to 180 s of one core.
 
-CI on a clean clone held to 2 cores by taskset (section 10 of the README) took
+CI on a clean clone held to 2 cores by taskset (section 11 of the README) took
 32 min 54 s of wall time and 58.1 core-minutes in all, against 26 min and 42.5
 core-minutes before the phase detector joined. Its spec group took 681 s and
 its three faults 898 s, and its longest test binaries were
 tests/divider_bench.rs (145 s) and tests/pfd_bench.rs (80 s).
+
+The vco bench is not in signoff/lo_pll.toml yet (README section 10.4). Its
+one run so far, ``signoff sim signoff/lo_pll.toml vco --corner tt`` on
+2026-12-20 on the extracted ring_vco and divider, climbed the whole staircase
+of 61 holds without an oscillation at out_p and took 4 min 39 s of one core,
+while other runs shared the machine. At that cost the bench and the
+removed-stage fault would add about 47 core-minutes to a whole run, which is
+why both wait for buffers that reach the rails. A healthy ring stops the
+climb at its first oscillating hold and costs about 31 holds of 2.5 ns in all.
+
+Two tests came with the VCO. The whole-bench test of
+tests/python/test_vco_bench.py runs both control scripts on a behavioural
+stand-in with the committed divider in about 42 s of one core. tests/faults.rs
+applies the four patches under tests/faults to copies of the project and
+rebuilds pllgen for the three that touch its source; it took 48 to 59 s of
+wall time and about 3.2 core-minutes on the 8-core machine.
 
 ``pllgen size designs/lo_pll.toml`` takes about 5 s of one core in the dev
 build, which CI runs once in ``make views`` and several times in cargo test.
@@ -90,7 +106,7 @@ build, which CI runs once in ``make views`` and several times in cargo test.
 2. Whole runs
 =============
 
-The wall time of CI on a clean clone is recorded in section 10 of the README
+The wall time of CI on a clean clone is recorded in section 11 of the README
 with the commit that it ran. The closed-loop benches (loop, lock, step and
 jitter) are not built yet, and they dominate the architecture's estimate of
 190 core-minutes.

@@ -82,7 +82,11 @@ now in the architecture.
        sweep from 0.3 V. A VCO that never oscillates gives no value. The
        removed-stage fault targets vco_low.
      - The vco bench and the removed_vco_stage fault.
-     - open: planned with the VCO
+     - open: benches/vco.py takes f_low at the first oscillating hold of a
+       climb from 0.3 V and prints none where no hold oscillates
+       (tests/python/test_vco_bench.py); the bench and the fault join
+       signoff once the extracted VCO's buffers reach the rails (README
+       section 10.4)
    * - R5. Sized values did not reach the netlist
      - A halved-current patch was ignored or undone, and each view was
        compared with itself.
@@ -162,7 +166,9 @@ now in the architecture.
        VCO core. Each block bench reports its current at every corner.
      - The supply figure of the lock bench and the currents of the block
        benches.
-     - open: planned with the VCO and the lock bench
+     - open: the VCO's buffers run from a supply port of their own,
+       vdd_buffer, so that the vco bench measures them apart; the study's
+       buffers draw 1.79 mA at ff_cold on the schematic (doc/vco_study.rst)
    * - R12. Loop filter against the area budget
      - 11.3 pF at an Icp of 4.5 uA takes about 16,000 um2 against 9,000
        budgeted.
@@ -208,8 +214,9 @@ the architecture (S1), sections 4.5, 5.2 and 7.2 (S2), sections 4.3 and 7.2
        run must count 32 output cycles in every reference cycle.
      - A [[goal]] on the output swing at every corner, and the output cycle
        count of the lock bench.
-     - open: not built yet, listed as plan:goal:output_swing in
-       signoff/pending
+     - open: benches/vco.py prints swing_ok by this rule, with its tests;
+       the extracted buffers do not swing yet (README section 10.4), and
+       plan:goal:output_swing stays in signoff/pending
    * - S2. Jitter bench without the noise of R1
      - The thermal noise of R1 alone gives about 3.2 ps rms at an Icp of
        5 uA.
@@ -223,8 +230,10 @@ the architecture (S1), sections 4.5, 5.2 and 7.2 (S2), sections 4.3 and 7.2
        jitter bound against the calculation of section 3.
      - open: the sizing holds the jitter target with R1's noise by this
        calculation (tests/loop_model.rs gives 3.26 ps at 5 uA and
-       4.9 GHz/V); the jitter bench is not built yet, listed as
-       plan:jitter:r1_noise in signoff/pending
+       4.9 GHz/V); the VCO study's compensated converter gives a Kvco of
+       2.07 to 3.30 GHz/V on the schematic (doc/vco_study.rst); the jitter
+       bench is not built yet, listed as plan:jitter:r1_noise in
+       signoff/pending
    * - S3. Power-down bench too short for floating nodes
      - A divider node held only by charge drifts to mid-rail after some
        15 us, while the bench spans about 120 ns.

@@ -7,13 +7,15 @@ use std::path::{Path, PathBuf};
 use crate::array::{Member, Pattern};
 use crate::blocks::cap_array::CapArray;
 use crate::blocks::divider::Divider;
-use crate::blocks::pfd::Pfd;
 use crate::blocks::mirror_array::MirrorArray;
+use crate::blocks::pfd::Pfd;
+use crate::blocks::ring_vco::RingVco;
 use crate::design::row_file::RowSpec;
 use crate::design::sized::sized_path;
 use crate::design::{loop_file, ArrayKind, Design, DesignSource, StandaloneArray};
 use crate::loop_model::Model;
 use crate::error::{Error, Result};
+use crate::layout::rows::RowCell;
 use crate::layout::{to_gds, to_lef, Cell};
 use crate::output::{write_all, Output};
 use crate::tech::Tech;
@@ -140,14 +142,19 @@ fn arrays_of(design: &Design) -> Result<Vec<Built>> {
     Ok(arrays)
 }
 
-/// The divider, where the design has one.
-fn divider_of(design: &Design) -> Result<Option<Divider>> {
-    design.divider.as_ref().map(Divider::plan).transpose()
-}
-
-/// The phase detector, where the design has one.
-fn pfd_of(design: &Design) -> Result<Option<Pfd>> {
-    design.pfd.as_ref().map(Pfd::plan).transpose()
+/// The design's row cells: the divider, phase detector and VCO that it has.
+fn row_cells(design: &Design) -> Result<Vec<RowCell>> {
+    let mut cells = Vec::new();
+    if let Some(spec) = &design.divider {
+        cells.push(Divider::plan(spec)?.cell);
+    }
+    if let Some(spec) = &design.pfd {
+        cells.push(Pfd::plan(spec)?.cell);
+    }
+    if let Some(spec) = &design.ring_vco {
+        cells.push(RingVco::plan(spec)?.cell);
+    }
+    Ok(cells)
 }
 
 // -----------------------------------------------------------------------------
@@ -159,16 +166,10 @@ pub fn netlist(design_path: &Path, out: &Path) -> Result<Report> {
     let command = command_line("netlist", design_path);
     let arrays = arrays_of(&design)?;
     let mut outputs: Vec<Output> = arrays.iter().map(|array| netlist_of(array, out, &command)).collect();
-    if let Some(divider) = divider_of(&design)? {
+    for cell in row_cells(&design)? {
         outputs.push(Output {
-            path: out.join("netlist").join(format!("{}.spice", divider.cell.name)),
-            bytes: divider.cell.circuit(&design.tech)?.to_spice(&command).into_bytes(),
-        });
-    }
-    if let Some(pfd) = pfd_of(&design)? {
-        outputs.push(Output {
-            path: out.join("netlist").join(format!("{}.spice", pfd.cell.name)),
-            bytes: pfd.cell.circuit(&design.tech)?.to_spice(&command).into_bytes(),
+            path: out.join("netlist").join(format!("{}.spice", cell.name)),
+            bytes: cell.circuit(&design.tech)?.to_spice(&command).into_bytes(),
         });
     }
     write_all(&outputs)?;
@@ -183,13 +184,8 @@ pub fn layout(design_path: &Path, out: &Path) -> Result<Report> {
     for array in &arrays {
         outputs.extend(layout_of(array, &design.tech, out, &command)?);
     }
-    if let Some(divider) = divider_of(&design)? {
-        let cell = divider.cell.layout(&design.tech)?;
-        outputs.extend(drawing_outputs(&cell, out, &command)?);
-    }
-    if let Some(pfd) = pfd_of(&design)? {
-        let cell = pfd.cell.layout(&design.tech)?;
-        outputs.extend(drawing_outputs(&cell, out, &command)?);
+    for cell in row_cells(&design)? {
+        outputs.extend(drawing_outputs(&cell.layout(&design.tech)?, out, &command)?);
     }
     write_all(&outputs)?;
     Ok(Report::new(outputs, &arrays))

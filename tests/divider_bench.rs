@@ -8,99 +8,14 @@ mod common;
 
 use std::collections::BTreeMap;
 
-use common::{design_table, root, simulated_at_tt};
+use common::{card, design_table, net_capacitance, root, simulated_at_tt, spice_value};
 
 const OUT: &str = "build/signoff/lo_pll.sim.divider";
 const VDD: f64 = 1.2;
-const EPSILON_OX: f64 = 3.9 * 8.854e-12;
-
-// -----------------------------------------------------------------------------
-// Inputs
-// -----------------------------------------------------------------------------
-
-/// A SPICE value such as 1.36p, 0.5u or 5.986e-17.
-fn spice_value(text: &str) -> f64 {
-    // An e followed by a digit or a sign is an exponent, not a unit
-    let bytes = text.as_bytes();
-    let split = (0..bytes.len())
-        .find(|&at| {
-            let exponent = matches!(bytes[at], b'e' | b'E') && at > 0 && bytes.get(at + 1).is_some_and(|next| next.is_ascii_digit() || matches!(next, b'+' | b'-'));
-            bytes[at].is_ascii_alphabetic() && !exponent
-        })
-        .unwrap_or(text.len());
-    let (number, unit) = text.split_at(split);
-    let scale = match unit.chars().next().map(|c| c.to_ascii_lowercase()) {
-        None => 1.0,
-        Some('m') => 1e-3,
-        Some('u') => 1e-6,
-        Some('n') => 1e-9,
-        Some('p') => 1e-12,
-        Some('f') => 1e-15,
-        Some(other) => panic!("unknown unit {other} in {text}"),
-    };
-    number.parse::<f64>().unwrap_or_else(|_| panic!("{text} is no number")) * scale
-}
-
-/// The kit's oxide thickness, overlap length after extraction, and bottom and
-/// sidewall junction capacitance of one device, from its model card.
-struct Card {
-    cox: f64,
-    overlap: f64,
-    bottom: f64,
-    sidewall: f64,
-}
-
-fn card(device: &str) -> Card {
-    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-    let path = format!("{pdk}/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib");
-    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{path}: {error}"));
-    let start = text.find(&format!(".model {device}_psp ")).unwrap_or_else(|| panic!("{device} has no card"));
-    let card = &text[start..];
-    let card = &card[..card[1..].find(".model").map_or(card.len(), |end| end + 1)];
-    let field = |name: &str| -> String {
-        let at = card.find(&format!(" {name} ")).unwrap_or_else(|| panic!("{device}: no {name}"));
-        let value = card[at..].split('=').nth(1).unwrap().trim_start();
-        let value = value.strip_prefix('\'').map_or_else(|| value.split_whitespace().next().unwrap(), |quoted| quoted.split('\'').next().unwrap());
-        value.to_string()
-    };
-    let leading = |name: &str| field(name).split('*').next().unwrap().trim().parse::<f64>().unwrap();
-
-    // lov = 'A -((1-pre_layout)*B )', with pre_layout = 0 after extraction
-    let lov = field("lov");
-    let drawn: f64 = lov.split(" -(").next().unwrap().trim().parse().unwrap_or_else(|_| panic!("{device}: garbled lov {lov}"));
-    let less: f64 = lov.split('*').nth(1).unwrap().trim().trim_end_matches(')').trim().parse().unwrap();
-    Card { cox: EPSILON_OX / leading("toxo"), overlap: drawn - less, bottom: leading("cjorbot"), sidewall: leading("cjorsti") }
-}
 
 // -----------------------------------------------------------------------------
 // Hand calculation of the switched capacitance
 // -----------------------------------------------------------------------------
-// Each net carries its wiring, the gates on it (Cox W L and two overlaps) and
-// the junctions of the diffusions on it at zero bias (area and perimeter).
-
-fn net_capacitance(netlist: &str) -> BTreeMap<String, f64> {
-    let cards = [("nmos", card("sg13g2_lv_nmos")), ("pmos", card("sg13g2_lv_pmos"))];
-    let mut capacitance: BTreeMap<String, f64> = BTreeMap::new();
-    for line in netlist.lines() {
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        if fields.len() >= 4 && fields[0].starts_with(['C', 'c']) {
-            let value = spice_value(fields[3]);
-            *capacitance.entry(fields[1].to_string()).or_default() += value;
-            *capacitance.entry(fields[2].to_string()).or_default() += value;
-        }
-        if fields.len() > 5 && fields[0].starts_with('X') && fields[5].starts_with("sg13_lv_") {
-            let (_, card) = cards.iter().find(|(kind, _)| fields[5].ends_with(kind)).expect("a known device");
-            let parameters: BTreeMap<&str, f64> =
-                fields[6..].iter().filter_map(|pair| pair.split_once('=')).filter(|(key, _)| *key != "pre_layout").map(|(key, value)| (key, spice_value(value))).collect();
-            let (w, l) = (parameters["w"], parameters["l"]);
-            *capacitance.entry(fields[2].to_string()).or_default() += card.cox * w * (l + 2.0 * card.overlap);
-            for (net, area, perimeter) in [(fields[1], "ad", "pd"), (fields[3], "as", "ps")] {
-                *capacitance.entry(net.to_string()).or_default() += card.bottom * parameters[area] + card.sidewall * parameters[perimeter];
-            }
-        }
-    }
-    capacitance
-}
 
 /// C V f of every CMOS net: each of a later stage's nets makes one full swing
 /// an output period of that stage, and so do the first stage's converter

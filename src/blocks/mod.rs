@@ -6,4 +6,5 @@ pub mod cap_array;
 pub mod divider;
 pub mod mirror_array;
 pub mod pfd;
+pub mod ring_vco;
 pub mod strips;

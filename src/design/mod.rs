@@ -7,6 +7,7 @@ pub mod loop_file;
 pub mod loop_input;
 pub mod pfd;
 pub mod resistor;
+pub mod ring_vco;
 pub mod row_file;
 pub mod sized;
 
@@ -22,6 +23,7 @@ use crate::units::parse_nm;
 use divider::{DividerSpec, RawDivider};
 use loop_input::{LoopInput, RawCorner, RawLoop, RawSizing};
 use pfd::{PfdSpec, RawPfd};
+use ring_vco::{RawRingVco, RingVcoSpec};
 use sized::SizedArrays;
 
 // -----------------------------------------------------------------------------
@@ -41,6 +43,7 @@ struct DesignFile {
     pmos_mirror: Option<RawArray>,
     divider: Option<RawDivider>,
     pfd: Option<RawPfd>,
+    ring_vco: Option<RawRingVco>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -123,6 +126,7 @@ pub struct Design {
     pub pmos_mirror: Option<MirrorSpec>,
     pub divider: Option<DividerSpec>,
     pub pfd: Option<PfdSpec>,
+    pub ring_vco: Option<RingVcoSpec>,
 }
 
 #[derive(Clone, Debug)]
@@ -178,6 +182,7 @@ pub struct DesignSource {
     pmos_mirror: Option<RawArray>,
     divider: Option<RawDivider>,
     pfd: Option<RawPfd>,
+    ring_vco: Option<RawRingVco>,
     loop_table: Option<RawLoop>,
     sizing: Option<RawSizing>,
     corner: Option<Vec<RawCorner>>,
@@ -203,6 +208,7 @@ impl DesignSource {
             pmos_mirror: file.pmos_mirror,
             divider: file.divider,
             pfd: file.pfd,
+            ring_vco: file.ring_vco,
             loop_table: file.loop_table,
             sizing: file.sizing,
             corner: file.corner,
@@ -261,6 +267,10 @@ impl DesignSource {
             Some(raw) => Some(pfd::validate(path, &self.tech, raw)?),
             None => None,
         };
+        let ring_vco = match self.ring_vco.clone() {
+            Some(raw) => Some(ring_vco::validate(path, &self.tech, raw)?),
+            None => None,
+        };
         Ok(Design {
             path: path.clone(),
             name: self.name.clone(),
@@ -270,6 +280,7 @@ impl DesignSource {
             pmos_mirror,
             divider,
             pfd,
+            ring_vco,
         })
     }
 }

@@ -375,6 +375,8 @@ class WholeBench(unittest.TestCase):
         self.assertAlmostEqual(float(figures["buffer_ma"]), 0.6, places=3)
         self.assertEqual(figures["swing_ok"], "1")
         self.assertAlmostEqual(float(figures["parked_ua"]), 1800, places=0)
+        for label, level in [("m20", 0.69), ("m10", 0.70), ("p10", 0.72), ("p20", 0.73)]:
+            self.assertAlmostEqual(float(figures[f"f_{label}mv_ghz"]), 2.6 + 2.5 * (level - 0.35), places=3)
 
 
 if __name__ == "__main__":
