@@ -81,11 +81,14 @@ CI on a clean clone held to 2 cores by taskset (section 11 of the README) took
 32 min 54 s of wall time and 58.1 core-minutes in all, against 26 min and 42.5
 core-minutes before the phase detector joined. Its spec group took 681 s and
 its three faults 898 s, and its longest test binaries were
-tests/divider_bench.rs (145 s) and tests/pfd_bench.rs (80 s).
+tests/divider_bench.rs (145 s) and tests/pfd_bench.rs (80 s). With the VCO's
+cell, tests and fault patch (commit fd24f52, 8 cores, 2026-12-20), CI took
+23 min of wall time and 62.4 core-minutes of CPU (user and system, by
+``time``); its spec group took 371 s and its three faults 571 s.
 
 The vco bench is not in signoff/lo_pll.toml yet (README section 10.4). Its
 one run so far, ``signoff sim signoff/lo_pll.toml vco --corner tt`` on
-2026-12-20 on the extracted ring_vco and divider, climbed the whole staircase
+2026-12-20 on the first drawing of ring_vco and the divider, extracted, climbed the whole staircase
 of 61 holds without an oscillation at out_p and took 4 min 39 s of one core,
 while other runs shared the machine. At that cost the bench and the
 removed-stage fault would add about 47 core-minutes to a whole run, which is

@@ -25,53 +25,74 @@ XCOMPENSATION_DIODE_0_0 compensation_lower compensation_upper compensation_upper
 XCOMPENSATION_DIODE_1_0 compensation_lower compensation_lower vss vss sg13_lv_nmos w=3u l=1u
 XCOMPENSATION_SINK_0_0 tail_gate compensation_lower vss vss sg13_lv_nmos w=4u l=1u
 XREFERENCE_SWITCH_0_0 reference_switch enable vss vss sg13_lv_nmos w=1u l=0.13u
-XREPLICA_PAIR_0_0 replica vdd replica_tail vss sg13_lv_nmos w=2.25u l=0.13u
-XREPLICA_PAIR_0_1 replica_tail vdd replica vss sg13_lv_nmos w=2.25u l=0.13u
-XREPLICA_TAIL_0_0 replica_tail tail_gate vss vss sg13_lv_nmos w=3u l=0.13u
-XREPLICA_TAIL_0_1 replica_tail tail_gate vss vss sg13_lv_nmos w=3u l=0.13u
+XREPLICA_PAIR_0_0 replica vdd replica_tail vss sg13_lv_nmos w=3u l=0.13u
+XREPLICA_PAIR_0_1 replica_tail vdd replica vss sg13_lv_nmos w=3u l=0.13u
+XREPLICA_TAIL_0_0 replica_tail tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XREPLICA_TAIL_0_1 replica_tail tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XREPLICA_TAIL_0_2 replica_tail tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XAMPLIFIER_BIAS_SINK_0_0 amplifier_gate beta_n vss vss sg13_lv_nmos w=4u l=1u
 XAMPLIFIER_SINK_0_0 load_gate beta_n vss vss sg13_lv_nmos w=4u l=1u
 XLOAD_PARK_N_0_0 load_gate enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-XCELL1_PAIR_0_0 tail1 ring1_p ring2_n vss sg13_lv_nmos w=3u l=0.13u
-XCELL1_PAIR_0_1 ring2_n ring1_p tail1 vss sg13_lv_nmos w=3u l=0.13u
-XCELL1_PAIR_0_2 tail1 ring1_p ring2_n vss sg13_lv_nmos w=3u l=0.13u
+XCELL1_PAIR_0_0 ring2_n ring1_p tail1 vss sg13_lv_nmos w=3u l=0.13u
+XCELL1_PAIR_0_1 tail1 ring1_p ring2_n vss sg13_lv_nmos w=3u l=0.13u
+XCELL1_PAIR_0_2 ring2_n ring1_p tail1 vss sg13_lv_nmos w=3u l=0.13u
+XCELL1_PAIR_0_3 tail1 ring1_p ring2_n vss sg13_lv_nmos w=3u l=0.13u
 XCELL1_PAIR_1_0 ring2_p ring1_n tail1 vss sg13_lv_nmos w=3u l=0.13u
 XCELL1_PAIR_1_1 tail1 ring1_n ring2_p vss sg13_lv_nmos w=3u l=0.13u
 XCELL1_PAIR_1_2 ring2_p ring1_n tail1 vss sg13_lv_nmos w=3u l=0.13u
-XCELL1_TAIL_0_0 tail1 tail_gate vss vss sg13_lv_nmos w=4u l=0.13u
-XCELL1_TAIL_0_1 tail1 tail_gate vss vss sg13_lv_nmos w=4u l=0.13u
-XCELL1_TAIL_0_2 tail1 tail_gate vss vss sg13_lv_nmos w=4u l=0.13u
-XCELL4_PAIR_0_0 tail4 ring4_p ring1_p vss sg13_lv_nmos w=3u l=0.13u
-XCELL4_PAIR_0_1 ring1_p ring4_p tail4 vss sg13_lv_nmos w=3u l=0.13u
-XCELL4_PAIR_0_2 tail4 ring4_p ring1_p vss sg13_lv_nmos w=3u l=0.13u
+XCELL1_PAIR_1_3 tail1 ring1_n ring2_p vss sg13_lv_nmos w=3u l=0.13u
+XCELL1_TAIL_0_0 tail1 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL1_TAIL_0_1 tail1 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL1_TAIL_0_2 tail1 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL1_TAIL_0_3 tail1 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL1_TAIL_0_4 tail1 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL1_TAIL_0_5 tail1 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL4_PAIR_0_0 ring1_p ring4_p tail4 vss sg13_lv_nmos w=3u l=0.13u
+XCELL4_PAIR_0_1 tail4 ring4_p ring1_p vss sg13_lv_nmos w=3u l=0.13u
+XCELL4_PAIR_0_2 ring1_p ring4_p tail4 vss sg13_lv_nmos w=3u l=0.13u
+XCELL4_PAIR_0_3 tail4 ring4_p ring1_p vss sg13_lv_nmos w=3u l=0.13u
 XCELL4_PAIR_1_0 ring1_n ring4_n tail4 vss sg13_lv_nmos w=3u l=0.13u
 XCELL4_PAIR_1_1 tail4 ring4_n ring1_n vss sg13_lv_nmos w=3u l=0.13u
 XCELL4_PAIR_1_2 ring1_n ring4_n tail4 vss sg13_lv_nmos w=3u l=0.13u
-XCELL4_TAIL_0_0 tail4 tail_gate vss vss sg13_lv_nmos w=4u l=0.13u
-XCELL4_TAIL_0_1 tail4 tail_gate vss vss sg13_lv_nmos w=4u l=0.13u
-XCELL4_TAIL_0_2 tail4 tail_gate vss vss sg13_lv_nmos w=4u l=0.13u
-XCELL2_PAIR_0_0 tail2 ring2_p ring3_n vss sg13_lv_nmos w=3u l=0.13u
-XCELL2_PAIR_0_1 ring3_n ring2_p tail2 vss sg13_lv_nmos w=3u l=0.13u
-XCELL2_PAIR_0_2 tail2 ring2_p ring3_n vss sg13_lv_nmos w=3u l=0.13u
+XCELL4_PAIR_1_3 tail4 ring4_n ring1_n vss sg13_lv_nmos w=3u l=0.13u
+XCELL4_TAIL_0_0 tail4 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL4_TAIL_0_1 tail4 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL4_TAIL_0_2 tail4 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL4_TAIL_0_3 tail4 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL4_TAIL_0_4 tail4 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL4_TAIL_0_5 tail4 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL2_PAIR_0_0 ring3_n ring2_p tail2 vss sg13_lv_nmos w=3u l=0.13u
+XCELL2_PAIR_0_1 tail2 ring2_p ring3_n vss sg13_lv_nmos w=3u l=0.13u
+XCELL2_PAIR_0_2 ring3_n ring2_p tail2 vss sg13_lv_nmos w=3u l=0.13u
+XCELL2_PAIR_0_3 tail2 ring2_p ring3_n vss sg13_lv_nmos w=3u l=0.13u
 XCELL2_PAIR_1_0 ring3_p ring2_n tail2 vss sg13_lv_nmos w=3u l=0.13u
 XCELL2_PAIR_1_1 tail2 ring2_n ring3_p vss sg13_lv_nmos w=3u l=0.13u
 XCELL2_PAIR_1_2 ring3_p ring2_n tail2 vss sg13_lv_nmos w=3u l=0.13u
-XCELL2_TAIL_0_0 tail2 tail_gate vss vss sg13_lv_nmos w=4u l=0.13u
-XCELL2_TAIL_0_1 tail2 tail_gate vss vss sg13_lv_nmos w=4u l=0.13u
-XCELL2_TAIL_0_2 tail2 tail_gate vss vss sg13_lv_nmos w=4u l=0.13u
-XCELL3_PAIR_0_0 tail3 ring3_p ring4_n vss sg13_lv_nmos w=3u l=0.13u
-XCELL3_PAIR_0_1 ring4_n ring3_p tail3 vss sg13_lv_nmos w=3u l=0.13u
-XCELL3_PAIR_0_2 tail3 ring3_p ring4_n vss sg13_lv_nmos w=3u l=0.13u
+XCELL2_PAIR_1_3 tail2 ring2_n ring3_p vss sg13_lv_nmos w=3u l=0.13u
+XCELL2_TAIL_0_0 tail2 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL2_TAIL_0_1 tail2 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL2_TAIL_0_2 tail2 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL2_TAIL_0_3 tail2 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL2_TAIL_0_4 tail2 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL2_TAIL_0_5 tail2 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL3_PAIR_0_0 ring4_n ring3_p tail3 vss sg13_lv_nmos w=3u l=0.13u
+XCELL3_PAIR_0_1 tail3 ring3_p ring4_n vss sg13_lv_nmos w=3u l=0.13u
+XCELL3_PAIR_0_2 ring4_n ring3_p tail3 vss sg13_lv_nmos w=3u l=0.13u
+XCELL3_PAIR_0_3 tail3 ring3_p ring4_n vss sg13_lv_nmos w=3u l=0.13u
 XCELL3_PAIR_1_0 ring4_p ring3_n tail3 vss sg13_lv_nmos w=3u l=0.13u
 XCELL3_PAIR_1_1 tail3 ring3_n ring4_p vss sg13_lv_nmos w=3u l=0.13u
 XCELL3_PAIR_1_2 ring4_p ring3_n tail3 vss sg13_lv_nmos w=3u l=0.13u
-XCELL3_TAIL_0_0 tail3 tail_gate vss vss sg13_lv_nmos w=4u l=0.13u
-XCELL3_TAIL_0_1 tail3 tail_gate vss vss sg13_lv_nmos w=4u l=0.13u
-XCELL3_TAIL_0_2 tail3 tail_gate vss vss sg13_lv_nmos w=4u l=0.13u
-XBUFFER_PAIR_0_0 buffer_left ring1_p buffer_tail vss sg13_lv_nmos w=1u l=0.13u
-XBUFFER_PAIR_0_1 buffer_tail ring1_p buffer_left vss sg13_lv_nmos w=1u l=0.13u
-XBUFFER_PAIR_1_0 buffer_right ring1_n buffer_tail vss sg13_lv_nmos w=1u l=0.13u
-XBUFFER_PAIR_1_1 buffer_tail ring1_n buffer_right vss sg13_lv_nmos w=1u l=0.13u
+XCELL3_PAIR_1_3 tail3 ring3_n ring4_p vss sg13_lv_nmos w=3u l=0.13u
+XCELL3_TAIL_0_0 tail3 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL3_TAIL_0_1 tail3 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL3_TAIL_0_2 tail3 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL3_TAIL_0_3 tail3 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL3_TAIL_0_4 tail3 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL3_TAIL_0_5 tail3 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
+XBUFFER_PAIR_0_0 buffer_left ring3_p buffer_tail vss sg13_lv_nmos w=1u l=0.13u
+XBUFFER_PAIR_0_1 buffer_tail ring3_p buffer_left vss sg13_lv_nmos w=1u l=0.13u
+XBUFFER_PAIR_1_0 buffer_right ring3_n buffer_tail vss sg13_lv_nmos w=1u l=0.13u
+XBUFFER_PAIR_1_1 buffer_tail ring3_n buffer_right vss sg13_lv_nmos w=1u l=0.13u
 XBUFFER_TAIL_0_0 buffer_tail tail_gate vss vss sg13_lv_nmos w=3u l=0.13u
 XBUFFER_TAIL_0_1 buffer_tail tail_gate vss vss sg13_lv_nmos w=3u l=0.13u
 XBUFFER_DOWN_0_0 buffer_down_left buffer_down_left vss vss sg13_lv_nmos w=1u l=0.13u
@@ -111,50 +132,34 @@ XBETA_TOP_0_0 beta_p beta_p vdd vdd sg13_lv_pmos w=2.5u l=1u
 XSTART_PMOS_0_0 start enable_b vdd vdd sg13_lv_pmos w=0.3u l=4u
 XPARK_P_0_0 beta_p enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XCONTROL_DIODE_0_0 control_drain control_drain vdd vdd sg13_lv_pmos w=2u l=0.25u
-XCONTROL_MIRROR_0_0 tail_gate control_drain vdd vdd sg13_lv_pmos w=3u l=0.25u
-XCONTROL_MIRROR_0_1 tail_gate control_drain vdd vdd sg13_lv_pmos w=3u l=0.25u
+XCONTROL_MIRROR_0_0 tail_gate control_drain vdd vdd sg13_lv_pmos w=3.5u l=0.25u
+XCONTROL_MIRROR_0_1 tail_gate control_drain vdd vdd sg13_lv_pmos w=3.5u l=0.25u
 XCONTROL_PARK_P_0_0 control_drain enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XBASE_0_0 tail_gate beta_p vdd vdd sg13_lv_pmos w=3.75u l=1u
 XBASE_0_1 tail_gate beta_p vdd vdd sg13_lv_pmos w=3.75u l=1u
 XBASE_0_2 tail_gate beta_p vdd vdd sg13_lv_pmos w=3.75u l=1u
 XBASE_0_3 tail_gate beta_p vdd vdd sg13_lv_pmos w=3.75u l=1u
 XCOMPENSATION_SWITCH_0_0 compensation_top enable_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XREPLICA_LOAD_0_0 replica load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XREPLICA_LOAD_0_1 replica load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XREPLICA_LOAD_0_0 replica load_gate vdd vdd sg13_lv_pmos w=1.8u l=0.13u
+XREPLICA_LOAD_0_1 replica load_gate vdd vdd sg13_lv_pmos w=1.8u l=0.13u
 XAMPLIFIER_BIAS_0_0 amplifier_gate amplifier_gate reference vdd sg13_lv_pmos w=4u l=0.13u
 XAMPLIFIER_COMMON_GATE_0_0 load_gate amplifier_gate replica vdd sg13_lv_pmos w=4u l=0.13u
-XCELL1_LOAD_0_0 ring2_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL1_LOAD_0_1 ring2_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL1_LOAD_0_2 ring2_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL1_LOAD_0_3 ring2_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL1_LOAD_1_0 ring2_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL1_LOAD_1_1 ring2_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL1_LOAD_1_2 ring2_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL1_LOAD_1_3 ring2_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL4_LOAD_0_0 ring1_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL4_LOAD_0_1 ring1_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL4_LOAD_0_2 ring1_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL4_LOAD_0_3 ring1_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL4_LOAD_1_0 ring1_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL4_LOAD_1_1 ring1_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL4_LOAD_1_2 ring1_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL4_LOAD_1_3 ring1_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL2_LOAD_0_0 ring3_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL2_LOAD_0_1 ring3_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL2_LOAD_0_2 ring3_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL2_LOAD_0_3 ring3_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL2_LOAD_1_0 ring3_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL2_LOAD_1_1 ring3_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL2_LOAD_1_2 ring3_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL2_LOAD_1_3 ring3_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL3_LOAD_0_0 ring4_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL3_LOAD_0_1 ring4_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL3_LOAD_0_2 ring4_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL3_LOAD_0_3 ring4_n load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL3_LOAD_1_0 ring4_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL3_LOAD_1_1 ring4_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL3_LOAD_1_2 ring4_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCELL3_LOAD_1_3 ring4_p load_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XCELL1_LOAD_0_0 ring2_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL1_LOAD_0_1 ring2_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL1_LOAD_1_0 ring2_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL1_LOAD_1_1 ring2_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL4_LOAD_0_0 ring1_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL4_LOAD_0_1 ring1_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL4_LOAD_1_0 ring1_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL4_LOAD_1_1 ring1_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL2_LOAD_0_0 ring3_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL2_LOAD_0_1 ring3_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL2_LOAD_1_0 ring3_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL2_LOAD_1_1 ring3_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL3_LOAD_0_0 ring4_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL3_LOAD_0_1 ring4_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL3_LOAD_1_0 ring4_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL3_LOAD_1_1 ring4_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
 XBUFFER_DIODE_0_0 buffer_left buffer_left vdd_buffer vdd sg13_lv_pmos w=1u l=0.13u
 XBUFFER_DIODE_0_1 vdd_buffer buffer_left buffer_left vdd sg13_lv_pmos w=1u l=0.13u
 XBUFFER_DIODE_1_0 buffer_right buffer_right vdd_buffer vdd sg13_lv_pmos w=1u l=0.13u

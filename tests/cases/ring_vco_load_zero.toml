@@ -20,14 +20,14 @@ stages      = 4
 output_load = "0 fF"
 
 [ring_vco.ring]
-pair = { w = "9 um",   l = "0.13 um", ng = 3 }
-load = { w = "4.8 um", l = "0.13 um", ng = 4 }
-tail = { w = "12 um",  l = "0.13 um", ng = 3 }
+pair = { w = "12 um",  l = "0.13 um", ng = 4 }
+load = { w = "7.2 um", l = "0.13 um", ng = 2 }
+tail = { w = "21 um",  l = "0.13 um", ng = 6 }
 
 [ring_vco.replica]
-replica_pair     = { w = "4.5 um", l = "0.13 um", ng = 2 }
-replica_load     = { w = "2.4 um", l = "0.13 um", ng = 2 }
-replica_tail     = { w = "6 um",   l = "0.13 um", ng = 2 }
+replica_pair     = { w = "6 um",   l = "0.13 um", ng = 2 }
+replica_load     = { w = "3.6 um", l = "0.13 um", ng = 2 }
+replica_tail     = { w = "10.5 um", l = "0.13 um", ng = 3 }
 reference_switch = { w = "1 um",   l = "0.13 um" }
 
 [ring_vco.amplifier]
@@ -51,7 +51,7 @@ base                = { w = "15 um", l = "1 um",    ng = 4 }
 control             = { w = "16 um", l = "0.5 um",  ng = 4 }
 limit               = { w = "20 um", l = "1 um",    ng = 5 }
 control_diode       = { w = "2 um",  l = "0.25 um" }
-control_mirror      = { w = "6 um",  l = "0.25 um", ng = 2 }
+control_mirror      = { w = "7 um",  l = "0.25 um", ng = 2 }
 tail_diode          = { w = "4 um",  l = "0.13 um" }
 compensation_switch = { w = "1 um",  l = "0.13 um" }
 compensation_diode  = { w = "3 um",  l = "1 um" }

@@ -259,10 +259,11 @@ fn cell(drawing: &mut Drawing, sizes: &Sizes, index: u32, stages: u32) -> Result
     drawing.add(&prefix, sizes, &[part("load", &output_a, LOAD_GATE, SUPPLY), part("load", &output_b, LOAD_GATE, SUPPLY)])
 }
 
-/// Differential input stage from the first cell, and one side of the
-/// level shifter and inverter chains: `side` is p or n
-fn buffer_input(drawing: &mut Drawing, sizes: &Sizes) -> Result<()> {
-    let (p, n) = (ring_net(1, 'p'), ring_net(1, 'n'));
+/// Differential input stage on the inputs of the cell placed last, which
+/// sits next to the buffers
+fn buffer_input(drawing: &mut Drawing, sizes: &Sizes, stages: u32) -> Result<()> {
+    let last = cell_order(stages).last().copied().unwrap_or(1);
+    let (p, n) = (ring_net(last, 'p'), ring_net(last, 'n'));
     drawing.rows.next_group();
     drawing.add(
         "",
@@ -365,7 +366,7 @@ impl RingVco {
         for index in cell_order(spec.stages) {
             cell(&mut drawing, &spec.ring, index, spec.stages)?;
         }
-        buffer_input(&mut drawing, &spec.buffer)?;
+        buffer_input(&mut drawing, &spec.buffer, spec.stages)?;
         buffer_side(&mut drawing, &spec.buffer, 'p')?;
         buffer_cross(&mut drawing, &spec.buffer)?;
         buffer_side(&mut drawing, &spec.buffer, 'n')?;

@@ -771,8 +771,9 @@ row does.
 The VCO is a differential current-mode ring of four delay cells, the last one
 crossed into the first. PMOS triode loads take their gate from a replica cell,
 so that the swing stays a fixed fraction of VDD, and the tails' current comes
-from a converter driven by vctrl. Buffers turn the first cell's outputs into
-CMOS clocks for the divider and for out_p and out_n. The cell ring_vco has the
+from a converter driven by vctrl. Buffers turn the inputs of the cell placed
+next to them (ring3 of four cells) into CMOS clocks for the divider and for
+out_p and out_n. The cell ring_vco has the
 ports below, in the order of its netlist.
 
 | Port | Direction | Function |
@@ -801,27 +802,29 @@ vctrl stage's 1 / R. The beta multiplier's start-up pulls beta_p down until
 beta_n rises. While enable is low, the reference divider and the sink are
 switched off, beta_p and the vctrl stage's diode are pulled to vdd, beta_n,
 tail_gate and load_gate to vss, and each buffer's level node to a rail. The
-buffer is an NMOS pair on the first cell's outputs with PMOS diode loads,
+buffer is an NMOS pair on ring3 with PMOS diode loads,
 mirrored to two push-pull level nodes, each held at the following inverter's
 threshold by a transmission gate, two inverters a side coupled by weak
 cross-coupled inverters, and the drivers of clk_p, clk_n, out_p and out_n.
 Every size, the cell count and the output load are in the tables
-[ring_vco] to [ring_vco.resistors] of designs/lo_pll.toml, which come from
-the second round of doc/vco_study.rst with the fingers of each device kept.
+[ring_vco] to [ring_vco.resistors] of designs/lo_pll.toml. They come from
+the second round of doc/vco_study.rst, with the ring cells, the replica and
+the vctrl stage's mirror then resized on the extracted cell (section 10.4).
 
 ### 10.2 Layout
 
 ring_vco is a row cell. From left to right it holds the enable inverter, the
 beta multiplier and start-up, the converter and sink, the reference divider,
 replica and amplifier, the four delay cells in the order 1, 4, 2, 3, so that
-every connection of the ring spans at most two cells, and the buffer with its
-p side, cross-coupled inverters and n side. The two sides of each cell share
+every connection of the ring spans at most two cells, and the buffer, whose
+input pair sits beside cell 3, with its p side, cross-coupled inverters and n
+side. The two sides of each cell share
 one strip each for the pair and the loads. The buffer's two sides are drawn
 with the same strips either side of the cross-coupled inverters, but not in
 mirror, and the channel pairs out_p with out_n, clk_p with clk_n and the two
 level nodes. Each resistor is a set of upright
-rppd bars in the NMOS row (section 8.2). The cell is 194.41 x 16.63 um
-(3,233 um2) and holds 204 MOS fingers and 40 rppd bars, and it passes drc,
+rppd bars in the NMOS row (section 8.2). The cell is 211.63 x 16.16 um
+(3,419.9 um2) and holds 209 MOS fingers and 40 rppd bars, and it passes drc,
 lvs, pex, lef and rebuilt.
 
 ### 10.3 Bench
@@ -879,29 +882,54 @@ divider, and compares every figure with the stand-in's own law: 2.6 GHz +
 
 ### 10.4 State
 
-The extracted VCO does not work yet. `signoff sim signoff/lo_pll.toml vco
---corner tt` on 2026-12-20, with the bench wired in a working copy of the
-configuration, found no oscillating hold from 0.3 to 0.9 V and printed only
-a parked current of 0.026 uA; the whole climb took 4 min 39 s of one core. A
-12 ns transient of the same extracted netlist at tt with vctrl at 0.6 V shows
-why: the ring oscillates at 2.38 GHz, with 0.18 V of swing on each side of
-the first cell, but out_p stays within 20 mV of vss. The study's schematic
-with its extraction stand-in ran at 3.64 GHz at that control, so the drawn
-ring is also about a third slower. The extraction adds the wiring of a cell
-194 um long and the drawn junctions; how much of the drop each causes was
-not measured. The schematic study itself (doc/vco_study.rst) meets both rows' design
-targets at every corner, but its buffers fail the swing at ss_hot and fs,
-draw 1.79 mA at ff_cold against 1.4 mA, and its Kvco is 3.30 GHz/V at
-ff_cold against 3.0.
+The extracted VCO does not work yet, because its buffers never switch. The
+first drawing, with the study's sizes and the buffers on ring1, was run with
+`signoff sim signoff/lo_pll.toml vco --corner tt` on 2026-12-20, with the
+bench wired in a working copy of the configuration. It found no oscillating
+hold from 0.3 to 0.9 V and printed only a parked current of 0.026 uA, and the
+whole climb took 4 min 39 s of one core. In a 12 ns transient of that
+extraction at vctrl = 0.6 V the ring ran at 2.38 GHz with 0.18 V of swing on
+each side of ring1, while out_p stayed within 20 mV of vss. The study's
+schematic ran at 3.64 GHz there, so the drawing was about a third slower; its
+ring nets carried 11 to 24 fF of wiring, against the 3 fF of the study's
+stand-in, much of it coupling between a pair's gate and drain wiring and to
+load_gate.
 
-Until the buffers reach the rails, every corner of the bench and every
-corner of the removed-stage fault would run the whole climb, about
-47 core-minutes in all at the cost of tt, so the bench, its goals and the fault are not in
-signoff/lo_pll.toml yet and are listed in signoff/pending. What remains is a
-buffer with more gain from a 0.2 V input at ss_hot, a shorter cell (the ring
-in two rows or in a block of its own), the converter's current recentred on
-the extracted ring, Kvco at ff_cold, and then the bench at every corner with
-its measured cost.
+The committed sizes recentre the ring on the extraction: wider pairs, loads
+and tails, a larger replica, a larger mirror of the vctrl stage, and the
+buffers moved from ring1 to ring3, beside them. The table below gives the
+frequency of ring1's differential output over the last 6 ns of a 12 ns
+transient of the extracted cell, with vctrl held, the bench's kick and 50 fF
+on each output, on 2026-12-20 (the tt frequencies were repeated on the
+committed views), and the mean current of vdd.
+
+| Corner | vctrl | Frequency | Swing of ring1_p | Current of vdd |
+|---|---|---|---|---|
+| tt | 0.3 V | 2.621 GHz | 0.137 V | 1.15 mA |
+| tt | 0.6 V | 3.496 GHz | 0.199 V | 1.79 mA |
+| tt | 0.9 V | 4.242 GHz | 0.233 V | 2.40 mA |
+| ss_hot | 0.3 V | 2.659 GHz | 0.066 V | 1.15 mA |
+| ss_hot | 0.9 V | 3.848 GHz | 0.179 V | 2.10 mA |
+| ff_cold | 0.3 V | 2.374 GHz | 0.176 V | 1.03 mA |
+| ff_cold | 0.9 V | 4.577 GHz | 0.250 V | 2.61 mA |
+
+The ring itself now lands inside both rows at these three corners, but with
+little to spare at ss_hot at 0.9 V, and its swing of 0.07 to 0.25 V a side
+is far below the 0.55 V that the replica holds at DC, a sign that the cells
+do not switch fully at these frequencies. At ss_hot at 0.3 V the swing is 0.066 V,
+and a transient this short cannot tell whether it lasts. sf and fs were not
+run, and neither was the bench on these sizes.
+
+No buffer tried so far turns such a swing into rail-to-rail clocks at every
+corner (doc/vco_study.rst sections 10 and 13). The study's buffers fail at
+ss_hot and fs on the schematic, and a buffer that centres its inverters with
+a slow loop reached the rails at ff_cold alone. Until the buffers work,
+every corner of the bench and every corner of the removed-stage fault would
+run the whole climb, about 47 core-minutes in all at the cost of tt, so the
+bench, its goals and the fault are not in signoff/lo_pll.toml yet and are
+listed in signoff/pending. What remains is a ring that switches fully or a
+buffer with a duty-cycle loop on its rail-to-rail outputs, a shorter cell,
+Kvco at ff_cold, and then the bench at every corner with its measured cost.
 
 ### 10.5 Fault
 
@@ -916,21 +944,23 @@ with the bench, with fails = "spec:vco_low".
 
 ## 11. Sign-off state
 
-`bash .ci/run` on a clean clone of commit 001b036, with shared/ beside it and
-an empty HOME, held to 2 of the machine's cores by taskset, took 1,974 s
-(33 min) of wall time on 2026-12-20. It ran 179 tests, all passing, printed
-the sizing report, and ended in SIGNOFF OPEN. cap_array, nmos_mirror_array,
-pmos_mirror_array, divider and pfd pass drc, lvs, pex, lef and rebuilt, the
-sized file passes rebuilt against a fresh sizing, the eight goals (two
-mirrors, the divider's supply and parked current, and the phase detector's
-pulse, gain error, frequency sense and parked current) pass, the faults
-divider_no_hold, pfd_single_delay and pfd_ref_inverters are caught, and the
-copied limits pass lock. The rows bandwidth_model, phase_margin_model,
-divider_parked, pfd_path_skew and pfd_reset_delay are met. The divider's
-top-frequency goal (section 8.4) and the upper end of the phase detector's
-reset-delay window (section 9.4) are not met and are listed in
-signoff/pending. Every other row of the specification is open in
-signoff/pending, because the blocks that its benches need are not drawn yet.
+`bash .ci/run` on a clean clone of commit fd24f52, with shared/ beside it and
+an empty HOME, took 1,377 s (23 min) of wall time on the machine's 8 cores on
+2026-12-20. It ran 189 tests, all passing, printed the sizing report, and
+ended in SIGNOFF OPEN. cap_array, nmos_mirror_array, pmos_mirror_array,
+divider, pfd and ring_vco pass drc, lvs, pex, lef and rebuilt, the sized file
+passes rebuilt against a fresh sizing, the eight goals (two mirrors, the
+divider's supply and parked current, and the phase detector's pulse, gain
+error, frequency sense and parked current) pass, the faults divider_no_hold,
+pfd_single_delay and pfd_ref_inverters are caught, and the copied limits pass
+lock. The rows bandwidth_model, phase_margin_model, divider_parked,
+pfd_path_skew and pfd_reset_delay are met. The divider's top-frequency goal
+(section 8.4) and the upper end of the phase detector's reset-delay window
+(section 9.4) are not met, and the VCO's bench, goals and fault wait for its
+buffers (section 10.4); all are listed in signoff/pending. Every other row of
+the specification is open in signoff/pending, because the blocks that its
+benches need are not drawn yet. The run of commit 001b036 held to 2 cores by
+taskset took 1,974 s (33 min).
 
 ## 12. Repository
 
@@ -948,5 +978,5 @@ The repository is laid out as follows.
 | tests/fixtures/ | inputs taken from elsewhere: a vendor's published loop, transcribed with its source |
 | tests/python/ | unit tests of the bench drivers, run by tests/bench_scripts.rs |
 | tests/faults/ | deliberate test bugs as patches, which signoff's [[fault]] runs apply to a copy |
-| doc/ | design_review.rst, the findings of the design review and their status; ci_budget.rst, the measured cost of each bench |
+| doc/ | design_review.rst, the findings of the design review and their status; ci_budget.rst, the measured cost of each bench; vco_study.rst, the VCO's schematic study |
 | .ci/run | CI |
