@@ -84,7 +84,9 @@ its three faults 898 s, and its longest test binaries were
 tests/divider_bench.rs (145 s) and tests/pfd_bench.rs (80 s). With the VCO's
 cell, tests and fault patch (commit fd24f52, 8 cores, 2026-12-20), CI took
 23 min of wall time and 62.4 core-minutes of CPU (user and system, by
-``time``); its spec group took 371 s and its three faults 571 s.
+``time``); its spec group took 371 s and its three faults 571 s. Held to 2
+cores by taskset, CI of commit ed9120d took 32 min 38 s of wall time and
+57.6 core-minutes; its spec group took 616 s and its three faults 820 s.
 
 The vco bench is not in signoff/lo_pll.toml yet (README section 10.4). Its
 one run so far, ``signoff sim signoff/lo_pll.toml vco --corner tt`` on

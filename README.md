@@ -944,9 +944,9 @@ with the bench, with fails = "spec:vco_low".
 
 ## 11. Sign-off state
 
-`bash .ci/run` on a clean clone of commit fd24f52, with shared/ beside it and
-an empty HOME, took 1,377 s (23 min) of wall time on the machine's 8 cores on
-2026-12-20. It ran 189 tests, all passing, printed the sizing report, and
+`bash .ci/run` on a clean clone of commit ed9120d, with shared/ beside it and
+an empty HOME, held to 2 of the machine's cores by taskset, took 1,958 s
+(33 min) of wall time on 2026-12-20. It ran 189 tests, all passing, printed the sizing report, and
 ended in SIGNOFF OPEN. cap_array, nmos_mirror_array, pmos_mirror_array,
 divider, pfd and ring_vco pass drc, lvs, pex, lef and rebuilt, the sized file
 passes rebuilt against a fresh sizing, the eight goals (two mirrors, the
@@ -959,8 +959,8 @@ pfd_path_skew and pfd_reset_delay are met. The divider's top-frequency goal
 (section 9.4) are not met, and the VCO's bench, goals and fault wait for its
 buffers (section 10.4); all are listed in signoff/pending. Every other row of
 the specification is open in signoff/pending, because the blocks that its
-benches need are not drawn yet. The run of commit 001b036 held to 2 cores by
-taskset took 1,974 s (33 min).
+benches need are not drawn yet. The same run on all 8 cores, of commit
+fd24f52 (the VCO before its sizes were recentred), took 1,377 s.
 
 ## 12. Repository
 
