@@ -1,6 +1,8 @@
 # ==============================================================================
 # ring_vco_stages_9.toml    ring VCO of nine delay cells
 # ==============================================================================
+# Written by tests/cases/ring_vco_cases.py from the [ring_vco] tables of
+# designs/lo_pll.toml, with one change.
 
 [design]
 name       = "lo_pll"

@@ -825,7 +825,10 @@ mirror, and the channel pairs out_p with out_n, clk_p with clk_n and the two
 level nodes. Each resistor is a set of upright
 rppd bars in the NMOS row (section 8.2). The cell is 211.63 x 16.16 um
 (3,419.9 um2) and holds 209 MOS fingers and 40 rppd bars, and it passes drc,
-lvs, pex, lef and rebuilt.
+lvs, pex, lef and rebuilt. tests/ring_vco.rs checks the ring's connections
+for four and three cells, the supply of every buffer stage, the refusals of
+bad counts, devices, resistors and loads, and the labelled pins, on cases
+that tests/cases/ring_vco_cases.py writes from the design file.
 
 ### 10.3 Bench
 
