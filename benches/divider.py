@@ -7,7 +7,6 @@
 # which must be the header's vdd.
 
 import bisect
-import math
 import os
 import sys
 import tomllib
@@ -131,26 +130,8 @@ def deck(template, header, netlist, divider, sources, enable, run):
 
 def waveforms(text):
     """Time, v(clk_p), v(div) and i(vdivider) from wrdata's columns."""
-    lines = text.splitlines()
-    if not lines or lines[0].split() != COLUMNS:
-        raise BenchError(f"the waveform file does not start with {' '.join(COLUMNS)}")
-    columns = [[] for _ in COLUMNS]
-    for line_number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(COLUMNS):
-            raise BenchError(f"waveform file line {line_number} is garbled: {line.strip()!r}")
-        if not all(map(math.isfinite, values)):
-            raise BenchError(f"waveform file line {line_number} is not finite")
-        if columns[0] and values[0] < columns[0][-1]:
-            raise BenchError(f"waveform file line {line_number} goes back in time")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise BenchError("the waveform file holds fewer than two points")
-    return columns
+    times, columns = spice_text.wrdata_columns(text, COLUMNS[1:])
+    return [times] + [columns[name] for name in COLUMNS[1:]]
 
 
 def check_clock(clock, edges, frequency, vdd):

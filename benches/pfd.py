@@ -7,7 +7,6 @@ import bisect
 import contextlib
 import math
 import os
-import re
 import sys
 import tomllib
 from fractions import Fraction
@@ -16,7 +15,8 @@ from pathlib import Path
 import spice_text
 from behavioural import rising_edges
 from spice_text import (
-    NUMBER, BenchError, fill, instance_line, ngspice, signoff_paths, subckt_ports, supply_voltage,
+    CAPACITANCE_UNITS, FREQUENCY_UNITS, BenchError, fill, instance_line, ngspice, quantity,
+    signoff_paths, subckt_ports, supply_voltage,
 )
 
 CELL = "pfd"
@@ -55,9 +55,6 @@ PHASE_POINTS = [IN_PHASE] + GAIN_POINTS + [HAND_POINT]
 SENSE_RATIOS = {"fast": Fraction(6, 5), "slow": Fraction(4, 5)}    # div's frequency against ref's
 PARKED_LEVELS = ["low", "high"]
 
-FREQUENCY_UNITS = {"Hz": 1.0, "kHz": 1e3, "MHz": 1e6, "GHz": 1e9}
-CAPACITANCE_UNITS = {"aF": 1e-18, "fF": 1e-15, "pF": 1e-12}
-
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "lo_pll.toml"
 
@@ -65,15 +62,6 @@ DESIGN = ROOT / "designs" / "lo_pll.toml"
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
-
-def quantity(text, units, name):
-    """A positive value with one of the units, in base units."""
-    pattern = rf"\s*({NUMBER})\s*({'|'.join(units)})\s*"
-    match = re.fullmatch(pattern, text) if isinstance(text, str) else None
-    if not match or float(match.group(1)) <= 0:
-        raise BenchError(f"design file has a garbled {name}: {text!r}")
-    return float(match.group(1)) * units[match.group(2)]
-
 
 def design_values(text):
     """The reference frequency (Hz) and the switch load on each of up, upb, dn

@@ -16,6 +16,10 @@ FAILURE = re.compile(
 )
 
 
+FREQUENCY_UNITS = {"Hz": 1.0, "kHz": 1e3, "MHz": 1e6, "GHz": 1e9}
+CAPACITANCE_UNITS = {"aF": 1e-18, "fF": 1e-15, "pF": 1e-12}
+
+
 class BenchError(Exception):
     pass
 
@@ -26,6 +30,15 @@ def subckt_ports(netlist_text, cell):
         if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
             return fields[2:]
     raise BenchError(f"the netlist holds no subcircuit {cell}")
+
+
+def quantity(text, units, name):
+    """A positive value with one of the units, in base units."""
+    pattern = rf"\s*({NUMBER})\s*({'|'.join(units)})\s*"
+    match = re.fullmatch(pattern, text) if isinstance(text, str) else None
+    if not match or float(match.group(1)) <= 0:
+        raise BenchError(f"design file has a garbled {name}: {text!r}")
+    return float(match.group(1)) * units[match.group(2)]
 
 
 def fill(template, values):

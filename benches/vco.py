@@ -15,7 +15,8 @@ import spice_text
 from behavioural import rising_edges
 from pfd import falling_edges
 from spice_text import (
-    NUMBER, BenchError, fill, instance_line, ngspice, signoff_paths, subckt_ports, supply_voltage,
+    CAPACITANCE_UNITS, FREQUENCY_UNITS, NUMBER, BenchError, fill, instance_line, ngspice, quantity,
+    signoff_paths, subckt_ports, supply_voltage,
 )
 
 CELL = "ring_vco"
@@ -56,9 +57,6 @@ TABLE_LEVELS = (300, 450, 600, 750, 900)
 HIGH_LEVEL = 900
 KVCO_OFFSET = 10
 
-FREQUENCY_UNITS = {"Hz": 1.0, "kHz": 1e3, "MHz": 1e6, "GHz": 1e9}
-CAPACITANCE_UNITS = {"aF": 1e-18, "fF": 1e-15, "pF": 1e-12}
-
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "lo_pll.toml"
 
@@ -66,15 +64,6 @@ DESIGN = ROOT / "designs" / "lo_pll.toml"
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
-
-def quantity(text, units, name):
-    """A positive value with one of the units, in base units."""
-    pattern = rf"\s*({NUMBER})\s*({'|'.join(units)})\s*"
-    match = re.fullmatch(pattern, text) if isinstance(text, str) else None
-    if not match or float(match.group(1)) <= 0:
-        raise BenchError(f"design file has a garbled {name}: {text!r}")
-    return float(match.group(1)) * units[match.group(2)]
-
 
 def design_values(text):
     """The VCO's target frequency (Hz), its divider's modulus and the load on

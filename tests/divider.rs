@@ -7,13 +7,7 @@ mod common;
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use common::{case, labels_on, pllgen_ok, refused, root, scratch, shapes_on};
-use gds21::GdsLibrary;
-
-const METAL1_PIN: (i16, i16) = (8, 2);
-const METAL2_PIN: (i16, i16) = (10, 2);
-const METAL1_TEXT: i16 = 8;
-const METAL2_TEXT: i16 = 10;
+use common::{case, pllgen_ok, refused, root, row_cell_ports_on_pins, scratch};
 
 const LATER_DEVICES: usize = 12;
 
@@ -105,24 +99,5 @@ fn bad_devices_are_refused() {
 
 #[test]
 fn every_port_is_labelled_on_its_pin() {
-    let out = scratch("divider_layout");
-    let design = root().join("designs/lo_pll.toml");
-    pllgen_ok(&["layout", design.to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
-    let library = GdsLibrary::load(out.join("gds/divider.gds")).expect("divider GDS");
-
-    let ports = [("clk_p", METAL2_TEXT, METAL2_PIN), ("clk_n", METAL2_TEXT, METAL2_PIN), ("enable", METAL2_TEXT, METAL2_PIN),
-        ("div", METAL2_TEXT, METAL2_PIN), ("vdd", METAL1_TEXT, METAL1_PIN), ("vss", METAL1_TEXT, METAL1_PIN)];
-    for (port, text, pin) in ports {
-        let labels: Vec<_> = labels_on(&library, text).into_iter().filter(|(name, _, _)| name == port).collect();
-        assert!(!labels.is_empty(), "{port} has no label");
-        let pins = shapes_on(&library, "divider", pin);
-        for (_, x, y) in labels {
-            assert!(pins.iter().any(|b| b[0] <= x && x <= b[2] && b[1] <= y && y <= b[3]), "{port}'s label lies on no pin");
-        }
-    }
-
-    let lef = std::fs::read_to_string(out.join("lef/divider.lef")).expect("divider LEF");
-    for (port, _, _) in ports {
-        assert!(lef.contains(&format!("PIN {port}")), "LEF has no pin {port}");
-    }
+    row_cell_ports_on_pins("divider", &["clk_p", "clk_n", "enable", "div"], "divider_layout");
 }

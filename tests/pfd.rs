@@ -6,13 +6,7 @@ mod common;
 
 use std::path::Path;
 
-use common::{case, labels_on, pllgen_ok, refused, root, scratch, shapes_on};
-use gds21::GdsLibrary;
-
-const METAL1_PIN: (i16, i16) = (8, 2);
-const METAL2_PIN: (i16, i16) = (10, 2);
-const METAL1_TEXT: i16 = 8;
-const METAL2_TEXT: i16 = 10;
+use common::{case, labels_on, pllgen_ok, refused, root, row_cell_ports_on_pins, scratch, shapes_on, METAL2_PIN, METAL2_TEXT};
 
 const PORTS: &str = ".subckt pfd ref div enable ref_pfd div_pfd up upb dn dnb vdd vss";
 
@@ -106,24 +100,8 @@ fn bad_devices_and_loads_are_refused() {
 
 #[test]
 fn every_port_is_labelled_on_its_pin() {
-    let out = scratch("pfd_layout");
-    let design = root().join("designs/lo_pll.toml");
-    pllgen_ok(&["layout", design.to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
-    let library = GdsLibrary::load(out.join("gds/pfd.gds")).expect("pfd GDS");
-
-    let mut ports: Vec<(&str, i16, (i16, i16))> = ["ref", "div", "enable", "ref_pfd", "div_pfd", "up", "upb", "dn", "dnb"]
-        .into_iter()
-        .map(|port| (port, METAL2_TEXT, METAL2_PIN))
-        .collect();
-    ports.extend([("vdd", METAL1_TEXT, METAL1_PIN), ("vss", METAL1_TEXT, METAL1_PIN)]);
-    for (port, text, pin) in &ports {
-        let labels: Vec<_> = labels_on(&library, *text).into_iter().filter(|(name, _, _)| name == port).collect();
-        assert!(!labels.is_empty(), "{port} has no label");
-        let pins = shapes_on(&library, "pfd", *pin);
-        for (_, x, y) in labels {
-            assert!(pins.iter().any(|b| b[0] <= x && x <= b[2] && b[1] <= y && y <= b[3]), "{port}'s label lies on no pin");
-        }
-    }
+    let ports = ["ref", "div", "enable", "ref_pfd", "div_pfd", "up", "upb", "dn", "dnb"];
+    let library = row_cell_ports_on_pins("pfd", &ports, "pfd_layout");
 
     // The two sides mirror each other, so each matching port lies on the
     // same track with the same length
@@ -135,10 +113,5 @@ fn every_port_is_labelled_on_its_pin() {
         let (a, b) = (pin(first), pin(second));
         assert_eq!((a[1], a[3]), (b[1], b[3]), "{first} and {second} lie on different tracks");
         assert_eq!(a[2] - a[0], b[2] - b[0], "{first} and {second} differ in length");
-    }
-
-    let lef = std::fs::read_to_string(out.join("lef/pfd.lef")).expect("pfd LEF");
-    for (port, _, _) in &ports {
-        assert!(lef.lines().any(|line| line.trim() == format!("PIN {port}")), "LEF has no pin {port}");
     }
 }

@@ -6,13 +6,7 @@ mod common;
 
 use std::path::Path;
 
-use common::{case, labels_on, pllgen_ok, refused, root, scratch, shapes_on};
-use gds21::GdsLibrary;
-
-const METAL1_PIN: (i16, i16) = (8, 2);
-const METAL2_PIN: (i16, i16) = (10, 2);
-const METAL1_TEXT: i16 = 8;
-const METAL2_TEXT: i16 = 10;
+use common::{case, pllgen_ok, refused, root, row_cell_ports_on_pins, scratch};
 
 const PORTS: &str = ".subckt ring_vco vctrl enable clk_p clk_n out_p out_n vdd vdd_buffer vss";
 
@@ -128,27 +122,5 @@ fn bad_devices_resistors_and_loads_are_refused() {
 
 #[test]
 fn every_port_is_labelled_on_its_pin() {
-    let out = scratch("ring_vco_layout");
-    let design = root().join("designs/lo_pll.toml");
-    pllgen_ok(&["layout", design.to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
-    let library = GdsLibrary::load(out.join("gds/ring_vco.gds")).expect("ring_vco GDS");
-
-    let mut ports: Vec<(&str, i16, (i16, i16))> = ["vctrl", "enable", "clk_p", "clk_n", "out_p", "out_n", "vdd_buffer"]
-        .into_iter()
-        .map(|port| (port, METAL2_TEXT, METAL2_PIN))
-        .collect();
-    ports.extend([("vdd", METAL1_TEXT, METAL1_PIN), ("vss", METAL1_TEXT, METAL1_PIN)]);
-    for (port, text, pin) in &ports {
-        let labels: Vec<_> = labels_on(&library, *text).into_iter().filter(|(name, _, _)| name == port).collect();
-        assert!(!labels.is_empty(), "{port} has no label");
-        let pins = shapes_on(&library, "ring_vco", *pin);
-        for (_, x, y) in labels {
-            assert!(pins.iter().any(|b| b[0] <= x && x <= b[2] && b[1] <= y && y <= b[3]), "{port}'s label lies on no pin");
-        }
-    }
-
-    let lef = std::fs::read_to_string(out.join("lef/ring_vco.lef")).expect("ring_vco LEF");
-    for (port, _, _) in &ports {
-        assert!(lef.lines().any(|line| line.trim() == format!("PIN {port}")), "LEF has no pin {port}");
-    }
+    row_cell_ports_on_pins("ring_vco", &["vctrl", "enable", "clk_p", "clk_n", "out_p", "out_n", "vdd_buffer"], "ring_vco_layout");
 }

@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 
 use crate::error::{Error, Result};
 use crate::layout::mos::{MosSize, Polarity};
-use crate::layout::rows::{Resistor, Strip, StripDevice};
+use crate::layout::rows::{Resistor, RowCell, Strip, StripDevice};
 use crate::layout::rppd::ResistorSize;
 
 /// Sizes of one group of devices, by role.
@@ -102,5 +102,19 @@ impl Rows {
             bars: size.bars,
             group: self.group,
         });
+    }
+
+    /// The row cell of these rows, its ports in netlist order
+    pub fn into_cell(self, name: &str, ports: &[&str], supply: &str, ground: &str, pairs: &[(&str, &str)]) -> RowCell {
+        RowCell {
+            name: name.to_string(),
+            nmos: self.nmos,
+            pmos: self.pmos,
+            resistors: self.resistors,
+            ports: ports.iter().map(|port| port.to_string()).collect(),
+            supply: supply.to_string(),
+            ground: ground.to_string(),
+            pairs: pairs.iter().map(|(first, second)| (first.to_string(), second.to_string())).collect(),
+        }
     }
 }

@@ -169,6 +169,42 @@ pub fn simulated_at_tt(bench: &str) -> BTreeMap<String, f64> {
 }
 
 // -----------------------------------------------------------------------------
+// Row cell ports
+// -----------------------------------------------------------------------------
+
+pub const METAL1_PIN: (i16, i16) = (8, 2);
+pub const METAL2_PIN: (i16, i16) = (10, 2);
+pub const METAL1_TEXT: i16 = 8;
+pub const METAL2_TEXT: i16 = 10;
+
+/// Draws the design and checks that each signal port of a row cell is
+/// labelled on a Metal2 pin and each rail on a Metal1 pin, and that the LEF
+/// has every one of them. The cell's GDS library, for further checks.
+pub fn row_cell_ports_on_pins(cell: &str, signals: &[&str], test: &str) -> GdsLibrary {
+    let out = scratch(test);
+    let design = root().join("designs/lo_pll.toml");
+    pllgen_ok(&["layout", design.to_str().unwrap(), "--out", out.to_str().unwrap()], &root());
+    let library = GdsLibrary::load(out.join(format!("gds/{cell}.gds"))).unwrap_or_else(|_| panic!("{cell} GDS"));
+
+    let mut ports: Vec<(&str, i16, (i16, i16))> = signals.iter().map(|port| (*port, METAL2_TEXT, METAL2_PIN)).collect();
+    ports.extend([("vdd", METAL1_TEXT, METAL1_PIN), ("vss", METAL1_TEXT, METAL1_PIN)]);
+    for (port, text, pin) in &ports {
+        let labels: Vec<_> = labels_on(&library, *text).into_iter().filter(|(name, _, _)| name == port).collect();
+        assert!(!labels.is_empty(), "{port} has no label");
+        let pins = shapes_on(&library, cell, *pin);
+        for (_, x, y) in labels {
+            assert!(pins.iter().any(|b| b[0] <= x && x <= b[2] && b[1] <= y && y <= b[3]), "{port}'s label lies on no pin");
+        }
+    }
+
+    let lef = std::fs::read_to_string(out.join(format!("lef/{cell}.lef"))).unwrap_or_else(|_| panic!("{cell} LEF"));
+    for (port, _, _) in &ports {
+        assert!(lef.lines().any(|line| line.trim() == format!("PIN {port}")), "LEF has no pin {port}");
+    }
+    library
+}
+
+// -----------------------------------------------------------------------------
 // Extracted capacitance
 // -----------------------------------------------------------------------------
 

@@ -236,17 +236,8 @@ impl Divider {
             later_stage(&mut rows, &spec.later, index, &output(index - 1), &output(index))?;
         }
 
-        let ports = [CLOCK_P, CLOCK_N, ENABLE, OUTPUT, SUPPLY, GROUND].map(str::to_string).to_vec();
-        let cell = RowCell {
-            name: spec.cell.clone(),
-            nmos: rows.nmos,
-            pmos: rows.pmos,
-            resistors: rows.resistors,
-            ports,
-            supply: SUPPLY.to_string(),
-            ground: GROUND.to_string(),
-            pairs: Vec::new(),
-        };
+        let ports = [CLOCK_P, CLOCK_N, ENABLE, OUTPUT, SUPPLY, GROUND];
+        let cell = rows.into_cell(&spec.cell, &ports, SUPPLY, GROUND, &[]);
         Ok(Divider { spec: spec.clone(), cell })
     }
 }

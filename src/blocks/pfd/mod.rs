@@ -229,28 +229,14 @@ impl Pfd {
         gates.nor(&spec.reset, "nor", RESET_B, &delay(count), ENABLE_B)?;
         divided.draw(&mut gates, spec, true)?;
 
-        let ports = [REFERENCE, DIVIDED, ENABLE, REFERENCE_GATED, DIVIDED_GATED, UP, UP_B, DOWN, DOWN_B, SUPPLY, GROUND]
-            .map(str::to_string)
-            .to_vec();
+        let ports = [REFERENCE, DIVIDED, ENABLE, REFERENCE_GATED, DIVIDED_GATED, UP, UP_B, DOWN, DOWN_B, SUPPLY, GROUND];
         // Matching nets of the two sides, the reference's first
-        let mut pairs: Vec<(String, String)> = [(REFERENCE, DIVIDED), (REFERENCE_GATED, DIVIDED_GATED), (UP, DOWN), (UP_B, DOWN_B)]
-            .map(|(first, second)| (first.to_string(), second.to_string()))
-            .to_vec();
-        for suffix in ["g", "g_s", "m", "m_s", "mb", "mb_s", "sb", "sb_s", "q", "q_s", "qb", "qb_s"] {
-            pairs.push((reference.net(suffix), divided.net(suffix)));
-        }
+        let suffixes = ["g", "g_s", "m", "m_s", "mb", "mb_s", "sb", "sb_s", "q", "q_s", "qb", "qb_s"];
+        let flop_nets: Vec<(String, String)> = suffixes.iter().map(|suffix| (reference.net(suffix), divided.net(suffix))).collect();
+        let mut pairs = vec![(REFERENCE, DIVIDED), (REFERENCE_GATED, DIVIDED_GATED), (UP, DOWN), (UP_B, DOWN_B)];
+        pairs.extend(flop_nets.iter().map(|(first, second)| (first.as_str(), second.as_str())));
 
-        let rows = gates.rows;
-        let cell = RowCell {
-            name: spec.cell.clone(),
-            nmos: rows.nmos,
-            pmos: rows.pmos,
-            resistors: rows.resistors,
-            ports,
-            supply: SUPPLY.to_string(),
-            ground: GROUND.to_string(),
-            pairs,
-        };
+        let cell = gates.rows.into_cell(&spec.cell, &ports, SUPPLY, GROUND, &pairs);
         Ok(Pfd { spec: spec.clone(), cell })
     }
 }

@@ -265,36 +265,21 @@ fn buffer_input(drawing: &mut Drawing, sizes: &Sizes, stages: u32) -> Result<()>
     let last = cell_order(stages).last().copied().unwrap_or(1);
     let (p, n) = (ring_net(last, 'p'), ring_net(last, 'n'));
     drawing.rows.next_group();
-    drawing.add(
-        "",
-        sizes,
-        &[part("buffer_pair", "buffer_left", &p, "buffer_tail"), part("buffer_pair", "buffer_right", &n, "buffer_tail")],
-    )?;
-    drawing.single(sizes, "buffer_tail", "buffer_tail", TAIL_GATE, GROUND)?;
-    drawing.add(
-        "",
-        sizes,
-        &[
-            part("buffer_diode", "buffer_left", "buffer_left", BUFFER_SUPPLY),
-            part("buffer_diode", "buffer_right", "buffer_right", BUFFER_SUPPLY),
-        ],
-    )?;
-    drawing.add(
-        "",
-        sizes,
-        &[
-            part("buffer_copy", "buffer_down_left", "buffer_left", BUFFER_SUPPLY),
-            part("buffer_copy", "buffer_down_right", "buffer_right", BUFFER_SUPPLY),
-        ],
-    )?;
-    drawing.add(
-        "",
-        sizes,
-        &[
-            part("buffer_down", "buffer_down_left", "buffer_down_left", GROUND),
-            part("buffer_down", "buffer_down_right", "buffer_down_right", GROUND),
-        ],
-    )
+    let (left, right) = ("buffer_left", "buffer_right");
+    let (down_left, down_right) = ("buffer_down_left", "buffer_down_right");
+    let strips = [
+        ("buffer_pair", (left, right), (p.as_str(), n.as_str()), "buffer_tail"),
+        ("buffer_diode", (left, right), (left, right), BUFFER_SUPPLY),
+        ("buffer_copy", (down_left, down_right), (left, right), BUFFER_SUPPLY),
+        ("buffer_down", (down_left, down_right), (down_left, down_right), GROUND),
+    ];
+    for (index, (role, drains, gates, source)) in strips.into_iter().enumerate() {
+        drawing.add("", sizes, &[part(role, drains.0, gates.0, source), part(role, drains.1, gates.1, source)])?;
+        if index == 0 {
+            drawing.single(sizes, "buffer_tail", "buffer_tail", TAIL_GATE, GROUND)?;
+        }
+    }
+    Ok(())
 }
 
 /// One side's level node, its square and sharp inverters and its drivers
@@ -371,22 +356,9 @@ impl RingVco {
         buffer_cross(&mut drawing, &spec.buffer)?;
         buffer_side(&mut drawing, &spec.buffer, 'n')?;
 
-        let ports = [CONTROL, ENABLE, CLOCK_P, CLOCK_N, OUT_P, OUT_N, SUPPLY, BUFFER_SUPPLY, GROUND].map(str::to_string).to_vec();
-        let rows = drawing.rows;
-        let cell = RowCell {
-            name: spec.cell.clone(),
-            nmos: rows.nmos,
-            pmos: rows.pmos,
-            resistors: rows.resistors,
-            ports,
-            supply: SUPPLY.to_string(),
-            ground: GROUND.to_string(),
-            pairs: vec![
-                ("buffer_p_level".to_string(), "buffer_n_level".to_string()),
-                (OUT_P.to_string(), OUT_N.to_string()),
-                (CLOCK_P.to_string(), CLOCK_N.to_string()),
-            ],
-        };
+        let ports = [CONTROL, ENABLE, CLOCK_P, CLOCK_N, OUT_P, OUT_N, SUPPLY, BUFFER_SUPPLY, GROUND];
+        let pairs = [("buffer_p_level", "buffer_n_level"), (OUT_P, OUT_N), (CLOCK_P, CLOCK_N)];
+        let cell = drawing.rows.into_cell(&spec.cell, &ports, SUPPLY, GROUND, &pairs);
         Ok(RingVco { spec: spec.clone(), cell })
     }
 }
