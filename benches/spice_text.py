@@ -32,6 +32,11 @@ def subckt_ports(netlist_text, cell):
     raise BenchError(f"the netlist holds no subcircuit {cell}")
 
 
+def has_net(netlist_text, net):
+    """Whether the net appears by its whole name in the netlist."""
+    return re.search(rf"(?<![\w.]){re.escape(net)}(?![\w.])", netlist_text) is not None
+
+
 def quantity(text, units, name):
     """A positive value with one of the units, in base units."""
     pattern = rf"\s*({NUMBER})\s*({'|'.join(units)})\s*"

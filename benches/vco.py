@@ -85,14 +85,15 @@ def design_values(text):
     return reference * modulus, modulus, load
 
 
-def kick_lines(netlist_text):
+def kick_lines(netlist_text, delay=KICK_DELAY, period=HOLD):
     """Two pulse sources that move charge from one side of the first ring cell
-    to the other at the start of every hold. The extraction keeps the nets'
-    names only where the layout matches its schematic."""
+    to the other, delay into every period, by default early in every hold.
+    The extraction keeps the nets' names only where the layout matches its
+    schematic."""
     for net in KICK_NETS:
-        if not re.search(rf"(?<![\w.]){re.escape(net)}(?![\w.])", netlist_text):
+        if not spice_text.has_net(netlist_text, net):
             raise BenchError(f"the extracted {CELL} has no net {net} for the kick")
-    pulse = f"pulse(0 {KICK_CURRENT:.6e} {KICK_DELAY:.6e} 5e-12 5e-12 {KICK_WIDTH:.6e} {HOLD:.6e})"
+    pulse = f"pulse(0 {KICK_CURRENT:.6e} {delay:.6e} 5e-12 5e-12 {KICK_WIDTH:.6e} {period:.6e})"
     instance = INSTANCE.lower()
     return "\n".join([
         f"Ikick_p 0 {instance}.{KICK_NETS[0]} {pulse}",
@@ -122,14 +123,13 @@ def volts(millivolts):
     return millivolts / 1000
 
 
-def oscillation(times, values, span, vdd):
-    """Frequency (Hz) of a steady oscillation in the span, or None. The output
-    must rise through VDD / 2 at least MIN_PERIODS + 1 times, with rises
-    within COVER periods of both ends of the span, reach within SWING of each
-    rail in every period, and keep each period within REGULARITY of their
-    mean."""
+def regular_rises(times, values, threshold, span):
+    """The rises through the threshold inside the span and their mean
+    period, or None unless there are at least MIN_PERIODS + 1 of them, with
+    rises within COVER periods of both ends of the span and each period
+    within REGULARITY of their mean."""
     start, end = span
-    rises = [edge for edge in rising_edges(times, values, vdd / 2) if start <= edge <= end]
+    rises = [edge for edge in rising_edges(times, values, threshold) if start <= edge <= end]
     if len(rises) < MIN_PERIODS + 1:
         return None
     periods = [later - earlier for earlier, later in zip(rises, rises[1:])]
@@ -138,6 +138,17 @@ def oscillation(times, values, span, vdd):
         return None
     if rises[0] - start > COVER * mean or end - rises[-1] > COVER * mean:
         return None
+    return rises, mean
+
+
+def oscillation(times, values, span, vdd):
+    """Frequency (Hz) of a steady oscillation in the span, or None. The output
+    must rise regularly through VDD / 2 (regular_rises) and reach within
+    SWING of each rail in every period."""
+    found = regular_rises(times, values, vdd / 2, span)
+    if found is None:
+        return None
+    rises, mean = found
     for earlier, later in zip(rises, rises[1:]):
         low = bisect.bisect_left(times, earlier)
         high = bisect.bisect_right(times, later)

@@ -57,6 +57,12 @@ group shared the 8 cores, so each figure is close to one core's time.
      - all five
      - 76 to 81 s
      - not estimated
+   * - vco_ring
+     - three transients of 7 ns of the extracted ring_vco and divider at a
+       3 ps largest step, vctrl held at 0.3, 0.6 and 0.9 V
+     - all seven
+     - 84 to 87 s
+     - not estimated
 
 The mirror and behavioural figures come from the run before the divider
 joined, whose spec group took 70 s of wall time and whose whole run took 75 s.
@@ -87,6 +93,21 @@ cell, tests and fault patch (commit fd24f52, 8 cores, 2026-12-20), CI took
 ``time``); its spec group took 371 s and its three faults 571 s. Held to 2
 cores by taskset, CI of commit ed9120d took 32 min 38 s of wall time and
 57.6 core-minutes; its spec group took 616 s and its three faults 820 s.
+
+On 2026-12-21 a machine with slower cores ran CI. On 6 of its cores, CI of
+commit 3a0bab0 (before the crossing corners and the ring bench) took 37 min
+16 s and 125 core-minutes (user and system, by the shell's ``times``), with
+tests/divider_bench.rs at 288 s, so the cores run the same benches at about
+half the speed of the earlier machine, and CI at 2 cores of this machine is
+over the 60-minute limit. signoff/pending lists the gap.
+
+The vco_ring figures are the wall times of ``signoff sim signoff/lo_pll.toml
+vco_ring --corner tt`` and ``--corner ss_cold`` on 2026-12-21, each run alone
+on the 8-core machine, so each is one core's time. In ``make signoff`` on the
+same day, with the spec group sharing the 8 cores, each corner's folder under
+build/signoff/lo_pll/spec/vco_ring spanned 95 to 115 s. At all seven corners
+the bench adds about 10 to 12 core-minutes to a whole run. It has no planted
+fault of its own.
 
 The vco bench is not in signoff/lo_pll.toml yet (README section 10.4). Its
 one run so far, ``signoff sim signoff/lo_pll.toml vco --corner tt`` on

@@ -336,34 +336,40 @@ class Control(unittest.TestCase):
 # Whole bench on a stand-in
 # ------------------------------------------------------------------------------
 
+def standin_figures(module, standin):
+    """What the bench driver module prints, as names and text values, when
+    its main runs in ngspice at tt on the stand-in with the committed
+    divider."""
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        (folder / "init").mkdir()
+        osdi = "\n".join(f"osdi {path}" for path in sorted((pdk / "osdi").glob("*.osdi")))
+        (folder / "init" / ".spiceinit").write_text(f"set num_threads=1\n{osdi}\n")
+        models = pdk / "models"
+        (folder / "header.spice").write_text(
+            f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerRES.lib res_typ\n"
+            f".lib {models}/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n")
+        (folder / "cells.spice").write_text((ROOT / "netlist" / "divider.spice").read_text() + standin)
+        (folder / "run").mkdir()
+        (folder / "design.toml").write_text(DESIGN)
+        environment = dict(
+            os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+            SIGNOFF_DIR=str(folder / "run"), SIGNOFF_VDD="1.2", SPICE_USERINIT_DIR=str(folder / "init"))
+        output = io.StringIO()
+        with mock.patch.object(module, "DESIGN", folder / "design.toml"), \
+                mock.patch.dict(os.environ, environment), contextlib.redirect_stdout(output):
+            module.main(environment)
+    return dict(line.split(" = ") for line in output.getvalue().splitlines())
+
+
 @unittest.skipUnless(shutil.which("ngspice"), "ngspice runs the whole bench")
 class WholeBench(unittest.TestCase):
     """The driver and both control scripts in ngspice on the behavioural
     stand-in of tests/cases/vco_standin.spice with the committed divider."""
 
     def test_figures_of_the_stand_in(self):
-        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-        with tempfile.TemporaryDirectory() as folder:
-            folder = Path(folder)
-            (folder / "init").mkdir()
-            osdi = "\n".join(f"osdi {path}" for path in sorted((pdk / "osdi").glob("*.osdi")))
-            (folder / "init" / ".spiceinit").write_text(f"set num_threads=1\n{osdi}\n")
-            models = pdk / "models"
-            (folder / "header.spice").write_text(
-                f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerRES.lib res_typ\n"
-                f".lib {models}/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n")
-            (folder / "cells.spice").write_text(
-                (ROOT / "netlist" / "divider.spice").read_text() + (ROOT / "tests" / "cases" / "vco_standin.spice").read_text())
-            (folder / "run").mkdir()
-            (folder / "design.toml").write_text(DESIGN)
-            environment = dict(
-                os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
-                SIGNOFF_DIR=str(folder / "run"), SIGNOFF_VDD="1.2", SPICE_USERINIT_DIR=str(folder / "init"))
-            output = io.StringIO()
-            with mock.patch.object(vco, "DESIGN", folder / "design.toml"), \
-                    mock.patch.dict(os.environ, environment), contextlib.redirect_stdout(output):
-                vco.main(environment)
-        figures = dict(line.split(" = ") for line in output.getvalue().splitlines())
+        figures = standin_figures(vco, (ROOT / "tests" / "cases" / "vco_standin.spice").read_text())
         self.assertAlmostEqual(float(figures["f_low_ghz"]), 2.6, places=3)
         self.assertAlmostEqual(float(figures["f_low_control_v"]), 0.35)
         self.assertAlmostEqual(float(figures["f_high_ghz"]), 3.975, places=3)

@@ -18,10 +18,10 @@ At present pllgen sizes the loop for the least drawn area on target corner
 factors, writes the sized file designs/lo_pll.sized.toml, and draws the loop
 filter's cap array (cell cap_array) and the charge pump's two current-mirror
 arrays (cells nmos_mirror_array and pmos_mirror_array) from it. It also draws
-the divider (cell divider) and the phase detector with its enable gates (cell
-pfd) from the design file. A behavioural loop in ngspice agrees with the
-sizing's prediction of the bandwidth and the phase margin. Every other cell,
-bench and fault is listed as an open item in
+the divider (cell divider), the phase detector with its enable gates (cell pfd)
+and the ring VCO (cell ring_vco) from the design file. A behavioural loop in
+ngspice agrees with the sizing's prediction of the bandwidth and the phase
+margin. Every other cell, bench and fault is listed as an open item in
 signoff/pending, and so is every specification row that is not met yet.
 
 ## 2. Commands
@@ -44,7 +44,7 @@ centroid, in unit pitches from the array centre.
 | Command | Output |
 |---|---|
 | `pllgen size designs/lo_pll.toml` | the sizing report on standard output, and designs/lo_pll.sized.toml (`--sized FILE` writes it elsewhere) |
-| `pllgen netlist designs/lo_pll.toml` | build/netlist/CELL.spice for cap_array, nmos_mirror_array and pmos_mirror_array, with the counts of the sized file, and for divider |
+| `pllgen netlist designs/lo_pll.toml` | build/netlist/CELL.spice for cap_array, nmos_mirror_array and pmos_mirror_array, with the counts of the sized file, and for divider, pfd and ring_vco |
 | `pllgen layout designs/lo_pll.toml` | build/gds/CELL.gds and build/lef/CELL.lef for the same cells |
 | `pllgen rows SPEC` | a standalone row cell of MOS strips with its SPICE, GDS and LEF (see tests/cases/rows_inverter.toml) |
 | `pllgen array SPEC` | a standalone array of caps or MOS units with its SPICE, GDS and LEF (see tests/cases/array_three_members.toml and tests/cases/mirror_unequal.toml) |
@@ -70,10 +70,30 @@ The project needs the tools below on PATH.
 
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which is the state of
-the project while blocks are still missing. The specification's rows hold at
-each of the five corners unless a row names fewer. Mismatch is sampled with 30
-fixed seeds at each of the five corners, because the row cp_mismatch names them
-all.
+the project while blocks are still missing.
+
+The PLL runs from 1.14 to 1.26 V at -40 to 85 C. The specification's seven
+corners are listed in the table below. The first five pair each MOS corner
+with the temperature that offsets it, and ss_cold and ff_hot cross supply and
+temperature the other way.
+
+| Corner | MOS | VDD (V) | Temperature (C) | rppd and cap_cmim |
+|---|---|---|---|---|
+| tt | tt | 1.20 | 27 | typical |
+| ss_hot | ss | 1.14 | 85 | wcs |
+| ff_cold | ff | 1.26 | -40 | bcs |
+| sf | sf | 1.20 | 27 | typical |
+| fs | fs | 1.20 | 27 | typical |
+| ss_cold | ss | 1.14 | -40 | wcs |
+| ff_hot | ff | 1.26 | 85 | bcs |
+
+A row with no corners of its own holds at all seven, so vco_low and vco_high
+hold at ss_cold and ff_hot too. The rows that name corners (phase_margin,
+cp_mismatch, power_down_current and the closed-loop rows) hold at the corners
+that they name. The project's own rows in signoff/lo_pll.toml name the first
+five corners, except the ring's rows of section 10.3, which run at all seven.
+Mismatch is sampled with 30 fixed seeds at each of the first five corners,
+because the row cp_mismatch names them all.
 
 pllgen uses the crates gds21, lef21, clap, serde, toml and chrono (chrono gives
 every GDS a fixed date, so that the same design always gives the same file).
@@ -510,10 +530,10 @@ The table below comes from `signoff run signoff/lo_pll.toml` on 2026-12-20.
 | fs | 5.828 GHz | 0.515 mA | 0.385 mA | 1.8 nA | 109.375 MHz |
 
 The supply goal (at most 0.7 mA) and the parked goal (at most 1 uA) hold at
-every corner. The top-frequency goal (at least 6.6 GHz) holds at ff_cold
-alone, and stays open in signoff/pending with the best figure of ss_hot.
-The two parked levels of the clock give the same current to four digits,
-because with the tails off the clock pairs carry no current.
+each of the five corners that their rows name. The top-frequency goal (at least
+6.6 GHz) holds at ff_cold alone, and stays open in signoff/pending with the
+best figure of ss_hot. The two parked levels of the clock give the same current
+to four digits, because with the tails off the clock pairs carry no current.
 
 ### 8.4 Top frequency
 
@@ -702,8 +722,9 @@ two paths extract alike. The 100 ps points lie within 3.9% and the 2 ns
 points within 0.06% of the phase error. Every goal (the shortest pulse at
 least 100 ps, the gain error at most 20%, the frequency sense at least 1, the
 parked current at most 0.5 uA) and both binding rows (the path skew at most
-5 ps, the reset delay at least 150 ps) hold at every corner. The reset delay
-exceeds the architecture's 250 ps at every corner but ff_cold (section 9.4).
+5 ps, the reset delay at least 150 ps) hold at each of the five corners
+that the rows name. The reset delay exceeds the architecture's 250 ps at every
+one of them but ff_cold (section 9.4).
 
 The operating points start from gmin stepping. ngspice's direct Newton
 solve of the latches stopped on states that are no solution at three
@@ -738,8 +759,8 @@ The reset delay runs from the later of UP and DN rising to reset_b falling.
 Gate delays spread by about 2 times between ff_cold and ss_hot, more than the
 1.67 of the architecture's window of 150 to 250 ps, so no inverter count meets both
 ends. The design holds the lower bound, which keeps the pulses well above the
-charge pump's switch turn-on, at every corner, and the upper bound is listed
-in signoff/pending.
+charge pump's switch turn-on, at each of the five corners, and the upper bound
+is listed in signoff/pending.
 
 ### 9.5 Hand calculation
 
@@ -883,6 +904,38 @@ behavioural stand-in (tests/cases/vco_standin.spice) with the committed
 divider, and compares every figure with the stand-in's own law: 2.6 GHz +
 2.5 GHz/V x (vctrl - 0.35 V), 1.2 mA and 0.6 mA.
 
+benches/vco_ring.py is the ring's own bench, the smallest check of vco_low
+and vco_high while the buffers do not switch. It runs benches/vco_ring.sp on
+the extracted ring_vco and divider with the loads of the vco bench, and takes
+the frequency of ring1_p - ring1_n with vctrl held at 0.3, 0.6 and 0.9 V,
+each in a transient of 7 ns of its own from the operating point. A kick of
+20 uA for 20 ps into ring1_p and out of ring1_n 0.1 ns into each run sets the
+ring off from its balanced point, so that a ring of little gain grows slowly
+and is not lifted above its own swing. The window is the last 3 ns. A level
+oscillates when the difference rises through zero at least four times in the
+window, with a rise within 1.5 periods of each end, every period within 2% of
+their mean, at least 50 mV peak to peak in every period, and a last period
+that swings no more than 5% below the first. The bench prints f_300mv_ghz,
+f_600mv_ghz and f_900mv_ghz for the levels that oscillate, reaches_target
+(1 when the frequency rises through 3.5 GHz between two adjacent levels that
+both oscillate) and target_control_v, the level interpolated there. The deck
+sets rshunt to 10 Gohm, without which ngspice finds no operating point at
+ss_cold. The stretch rows ring_low (f_300mv_ghz at most 3.2 GHz), ring_high
+(f_900mv_ghz at least 3.8 GHz) and ring_target (reaches_target at least 1)
+print the figures at all seven corners. They gate nothing while the ring
+misses its band at ss_cold and ff_hot (section 10.4), and signoff/pending
+lists them.
+
+tests/python/test_vco_ring_bench.py tests the rule of oscillation with cases
+just either side of the count of rises, the swing, its decay and the spread
+of the periods, a waveform that stops and one that dies away, the crossing of
+3.5 GHz with the levels in either order, a falling and a broken range, and
+missing runs, nets and paths. It runs the whole driver in ngspice on the
+stand-in of tests/cases/vco_standin.spice, whose ring1_p and ring1_n carry a
+sine of its phase, and compares the figures with the stand-in's law: no
+oscillation at 0.3 V, 3.225 GHz at 0.6 V, 3.975 GHz at 0.9 V and 3.5 GHz at
+0.71 V. The same stand-in with a decaying sine gives no frequency.
+
 ### 10.4 State
 
 The extracted VCO does not work yet, because its buffers never switch. The
@@ -920,8 +973,28 @@ The ring itself now lands inside both rows at these three corners, but with
 little to spare at ss_hot at 0.9 V, and its swing of 0.07 to 0.25 V a side
 is far below the 0.55 V that the replica holds at DC, a sign that the cells
 do not switch fully at these frequencies. At ss_hot at 0.3 V the swing is 0.066 V,
-and a transient this short cannot tell whether it lasts. sf and fs were not
-run, and neither was the bench on these sizes.
+and a transient this short cannot tell whether it lasts.
+
+The ring bench of section 10.3, `signoff sim signoff/lo_pll.toml vco_ring
+--corner CORNER` on these views on 2026-12-21, gave the frequencies below.
+
+| Corner | 0.3 V (GHz) | 0.6 V (GHz) | 0.9 V (GHz) | 3.5 GHz at |
+|---|---|---|---|---|
+| tt | 2.647 | 3.496 | 4.241 | 0.602 V |
+| ss_hot | no lasting oscillation | 3.334 | 3.849 | 0.697 V |
+| ff_cold | 2.375 | 3.572 | 4.577 | 0.582 V |
+| sf | 2.597 | 3.453 | 4.236 | 0.618 V |
+| fs | 2.677 | 3.554 | 4.241 | 0.582 V |
+| ss_cold | 1.561 | 2.496 | 3.310 | not reached |
+| ff_hot | 3.851 | 4.613 | 5.330 | not reached |
+
+The ring misses its band at the two crossings: at ss_cold it reaches only
+3.31 GHz at 0.9 V, against at least 3.8 GHz, and at ff_hot it runs at
+3.85 GHz at 0.3 V, against at most 3.2 GHz, so that no vctrl from 0.3 to
+0.9 V gives 3.5 GHz at either. The converter's current at a fixed vctrl
+rises with temperature, and its compensation was sized where temperature
+offsets the process shift, so at the crossings the two add. At ss_hot the
+ring's swing at 0.3 V dies away within the bench's window.
 
 No buffer tried so far turns such a swing into rail-to-rail clocks at every
 corner (doc/vco_study.rst sections 10 and 13). The study's buffers fail at
@@ -964,6 +1037,14 @@ buffers (section 10.4); all are listed in signoff/pending. Every other row of
 the specification is open in signoff/pending, because the blocks that its
 benches need are not drawn yet. The same run on all 8 cores, of commit
 fd24f52 (the VCO before its sizes were recentred), took 1,377 s.
+
+On a machine with slower cores, on 2026-12-21, the same command on a clean
+clone of commit 3a0bab0 (before the crossing corners and the ring bench),
+held to 6 of its cores, took 2,236 s and 125 core-minutes, about 62 minutes
+at 2 cores, where the earlier machine had taken 33 minutes and 58
+core-minutes on 2. That is over CI's limit of 60 minutes on 2 cores, before
+the ring bench's 10 to 12 core-minutes, and the gap is listed in
+signoff/pending.
 
 ## 12. Repository
 
