@@ -18,9 +18,10 @@ of the architecture, and nothing in it was simulated. The figures of section 3
 were calculated for this table, and no bench was run for it.
 
 The repository builds pllgen's loop model, sizing, fit and lock time, the
-loop-filter cap array, the charge pump's mirror arrays, the behavioural loop
-and the divider. No charge pump, VCO, PFD or bias exists yet, so most findings
-are still open.
+loop-filter cap array, the charge pump's mirror arrays, the behavioural loop,
+the divider, the phase detector and the ring VCO. No charge pump or bias
+exists yet, and the VCO's buffers do not switch, so most findings are still
+open.
 
 
 1. Findings of the design review
@@ -312,7 +313,10 @@ landing, in the shared design review.
      - vco_low, vco_high and lock_time.
      - The VCO study runs resistor and capacitor corners.
      - The vco bench and the study's tables.
-     - open: planned with the VCO
+     - open: the ring bench finds the extracted ring covering 3.2 to
+       3.8 GHz from vctrl = 0.3 to 0.9 V at all seven corners, after ss_cold
+       and ff_hot showed the converter's temperature drift; the vco bench
+       waits for the buffers
    * - R16. A stopped current-mode ring in power-down
      - A CMOS stage at its threshold draws 11 to 40 uA.
      - power_down_current at every corner.

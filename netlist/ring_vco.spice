@@ -24,6 +24,12 @@ XTAIL_PARK_N_0_0 tail_gate enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 XCOMPENSATION_DIODE_0_0 compensation_lower compensation_upper compensation_upper vss sg13_lv_nmos w=3u l=1u
 XCOMPENSATION_DIODE_1_0 compensation_lower compensation_lower vss vss sg13_lv_nmos w=3u l=1u
 XCOMPENSATION_SINK_0_0 tail_gate compensation_lower vss vss sg13_lv_nmos w=4u l=1u
+XCOMPENSATION_SINK_0_1 tail_gate compensation_lower vss vss sg13_lv_nmos w=4u l=1u
+XCOMPENSATION_SINK_0_2 tail_gate compensation_lower vss vss sg13_lv_nmos w=4u l=1u
+XTHRESHOLD_SENSE_0_0 threshold_gate threshold_source vss vss sg13_lv_nmos w=4u l=1u
+XTHRESHOLD_FOLLOWER_0_0 threshold_bias threshold_gate threshold_source vss sg13_lv_nmos w=4u l=0.5u
+XTHRESHOLD_FOLLOWER_0_1 threshold_source threshold_gate threshold_bias vss sg13_lv_nmos w=4u l=0.5u
+XTHRESHOLD_PARK_N_0_0 threshold_gate enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 XREFERENCE_SWITCH_0_0 reference_switch enable vss vss sg13_lv_nmos w=1u l=0.13u
 XREPLICA_PAIR_0_0 replica vdd replica_tail vss sg13_lv_nmos w=3u l=0.13u
 XREPLICA_PAIR_0_1 replica_tail vdd replica vss sg13_lv_nmos w=3u l=0.13u
@@ -33,56 +39,56 @@ XREPLICA_TAIL_0_2 replica_tail tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XAMPLIFIER_BIAS_SINK_0_0 amplifier_gate beta_n vss vss sg13_lv_nmos w=4u l=1u
 XAMPLIFIER_SINK_0_0 load_gate beta_n vss vss sg13_lv_nmos w=4u l=1u
 XLOAD_PARK_N_0_0 load_gate enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-XCELL1_PAIR_0_0 ring2_n ring1_p tail1 vss sg13_lv_nmos w=3u l=0.13u
-XCELL1_PAIR_0_1 tail1 ring1_p ring2_n vss sg13_lv_nmos w=3u l=0.13u
-XCELL1_PAIR_0_2 ring2_n ring1_p tail1 vss sg13_lv_nmos w=3u l=0.13u
-XCELL1_PAIR_0_3 tail1 ring1_p ring2_n vss sg13_lv_nmos w=3u l=0.13u
-XCELL1_PAIR_1_0 ring2_p ring1_n tail1 vss sg13_lv_nmos w=3u l=0.13u
-XCELL1_PAIR_1_1 tail1 ring1_n ring2_p vss sg13_lv_nmos w=3u l=0.13u
-XCELL1_PAIR_1_2 ring2_p ring1_n tail1 vss sg13_lv_nmos w=3u l=0.13u
-XCELL1_PAIR_1_3 tail1 ring1_n ring2_p vss sg13_lv_nmos w=3u l=0.13u
+XCELL1_PAIR_0_0 ring2_n ring1_p tail1 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL1_PAIR_0_1 tail1 ring1_p ring2_n vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL1_PAIR_0_2 ring2_n ring1_p tail1 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL1_PAIR_0_3 tail1 ring1_p ring2_n vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL1_PAIR_1_0 ring2_p ring1_n tail1 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL1_PAIR_1_1 tail1 ring1_n ring2_p vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL1_PAIR_1_2 ring2_p ring1_n tail1 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL1_PAIR_1_3 tail1 ring1_n ring2_p vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL1_TAIL_0_0 tail1 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL1_TAIL_0_1 tail1 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL1_TAIL_0_2 tail1 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL1_TAIL_0_3 tail1 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL1_TAIL_0_4 tail1 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL1_TAIL_0_5 tail1 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
-XCELL4_PAIR_0_0 ring1_p ring4_p tail4 vss sg13_lv_nmos w=3u l=0.13u
-XCELL4_PAIR_0_1 tail4 ring4_p ring1_p vss sg13_lv_nmos w=3u l=0.13u
-XCELL4_PAIR_0_2 ring1_p ring4_p tail4 vss sg13_lv_nmos w=3u l=0.13u
-XCELL4_PAIR_0_3 tail4 ring4_p ring1_p vss sg13_lv_nmos w=3u l=0.13u
-XCELL4_PAIR_1_0 ring1_n ring4_n tail4 vss sg13_lv_nmos w=3u l=0.13u
-XCELL4_PAIR_1_1 tail4 ring4_n ring1_n vss sg13_lv_nmos w=3u l=0.13u
-XCELL4_PAIR_1_2 ring1_n ring4_n tail4 vss sg13_lv_nmos w=3u l=0.13u
-XCELL4_PAIR_1_3 tail4 ring4_n ring1_n vss sg13_lv_nmos w=3u l=0.13u
+XCELL4_PAIR_0_0 ring1_p ring4_p tail4 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL4_PAIR_0_1 tail4 ring4_p ring1_p vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL4_PAIR_0_2 ring1_p ring4_p tail4 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL4_PAIR_0_3 tail4 ring4_p ring1_p vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL4_PAIR_1_0 ring1_n ring4_n tail4 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL4_PAIR_1_1 tail4 ring4_n ring1_n vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL4_PAIR_1_2 ring1_n ring4_n tail4 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL4_PAIR_1_3 tail4 ring4_n ring1_n vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL4_TAIL_0_0 tail4 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL4_TAIL_0_1 tail4 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL4_TAIL_0_2 tail4 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL4_TAIL_0_3 tail4 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL4_TAIL_0_4 tail4 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL4_TAIL_0_5 tail4 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
-XCELL2_PAIR_0_0 ring3_n ring2_p tail2 vss sg13_lv_nmos w=3u l=0.13u
-XCELL2_PAIR_0_1 tail2 ring2_p ring3_n vss sg13_lv_nmos w=3u l=0.13u
-XCELL2_PAIR_0_2 ring3_n ring2_p tail2 vss sg13_lv_nmos w=3u l=0.13u
-XCELL2_PAIR_0_3 tail2 ring2_p ring3_n vss sg13_lv_nmos w=3u l=0.13u
-XCELL2_PAIR_1_0 ring3_p ring2_n tail2 vss sg13_lv_nmos w=3u l=0.13u
-XCELL2_PAIR_1_1 tail2 ring2_n ring3_p vss sg13_lv_nmos w=3u l=0.13u
-XCELL2_PAIR_1_2 ring3_p ring2_n tail2 vss sg13_lv_nmos w=3u l=0.13u
-XCELL2_PAIR_1_3 tail2 ring2_n ring3_p vss sg13_lv_nmos w=3u l=0.13u
+XCELL2_PAIR_0_0 ring3_n ring2_p tail2 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL2_PAIR_0_1 tail2 ring2_p ring3_n vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL2_PAIR_0_2 ring3_n ring2_p tail2 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL2_PAIR_0_3 tail2 ring2_p ring3_n vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL2_PAIR_1_0 ring3_p ring2_n tail2 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL2_PAIR_1_1 tail2 ring2_n ring3_p vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL2_PAIR_1_2 ring3_p ring2_n tail2 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL2_PAIR_1_3 tail2 ring2_n ring3_p vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL2_TAIL_0_0 tail2 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL2_TAIL_0_1 tail2 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL2_TAIL_0_2 tail2 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL2_TAIL_0_3 tail2 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL2_TAIL_0_4 tail2 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL2_TAIL_0_5 tail2 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
-XCELL3_PAIR_0_0 ring4_n ring3_p tail3 vss sg13_lv_nmos w=3u l=0.13u
-XCELL3_PAIR_0_1 tail3 ring3_p ring4_n vss sg13_lv_nmos w=3u l=0.13u
-XCELL3_PAIR_0_2 ring4_n ring3_p tail3 vss sg13_lv_nmos w=3u l=0.13u
-XCELL3_PAIR_0_3 tail3 ring3_p ring4_n vss sg13_lv_nmos w=3u l=0.13u
-XCELL3_PAIR_1_0 ring4_p ring3_n tail3 vss sg13_lv_nmos w=3u l=0.13u
-XCELL3_PAIR_1_1 tail3 ring3_n ring4_p vss sg13_lv_nmos w=3u l=0.13u
-XCELL3_PAIR_1_2 ring4_p ring3_n tail3 vss sg13_lv_nmos w=3u l=0.13u
-XCELL3_PAIR_1_3 tail3 ring3_n ring4_p vss sg13_lv_nmos w=3u l=0.13u
+XCELL3_PAIR_0_0 ring4_n ring3_p tail3 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL3_PAIR_0_1 tail3 ring3_p ring4_n vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL3_PAIR_0_2 ring4_n ring3_p tail3 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL3_PAIR_0_3 tail3 ring3_p ring4_n vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL3_PAIR_1_0 ring4_p ring3_n tail3 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL3_PAIR_1_1 tail3 ring3_n ring4_p vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL3_PAIR_1_2 ring4_p ring3_n tail3 vss sg13_lv_nmos w=3.5u l=0.13u
+XCELL3_PAIR_1_3 tail3 ring3_n ring4_p vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL3_TAIL_0_0 tail3 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL3_TAIL_0_1 tail3 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
 XCELL3_TAIL_0_2 tail3 tail_gate vss vss sg13_lv_nmos w=3.5u l=0.13u
@@ -132,34 +138,45 @@ XBETA_TOP_0_0 beta_p beta_p vdd vdd sg13_lv_pmos w=2.5u l=1u
 XSTART_PMOS_0_0 start enable_b vdd vdd sg13_lv_pmos w=0.3u l=4u
 XPARK_P_0_0 beta_p enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XCONTROL_DIODE_0_0 control_drain control_drain vdd vdd sg13_lv_pmos w=2u l=0.25u
-XCONTROL_MIRROR_0_0 tail_gate control_drain vdd vdd sg13_lv_pmos w=3.5u l=0.25u
-XCONTROL_MIRROR_0_1 tail_gate control_drain vdd vdd sg13_lv_pmos w=3.5u l=0.25u
+XCONTROL_MIRROR_0_0 tail_gate control_drain vdd vdd sg13_lv_pmos w=3.75u l=0.25u
+XCONTROL_MIRROR_0_1 tail_gate control_drain vdd vdd sg13_lv_pmos w=3.75u l=0.25u
+XCONTROL_MIRROR_0_2 tail_gate control_drain vdd vdd sg13_lv_pmos w=3.75u l=0.25u
 XCONTROL_PARK_P_0_0 control_drain enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XBASE_0_0 tail_gate beta_p vdd vdd sg13_lv_pmos w=3.75u l=1u
-XBASE_0_1 tail_gate beta_p vdd vdd sg13_lv_pmos w=3.75u l=1u
-XBASE_0_2 tail_gate beta_p vdd vdd sg13_lv_pmos w=3.75u l=1u
-XBASE_0_3 tail_gate beta_p vdd vdd sg13_lv_pmos w=3.75u l=1u
+XBASE_0_0 tail_gate beta_p vdd vdd sg13_lv_pmos w=3.4u l=1u
+XBASE_0_1 tail_gate beta_p vdd vdd sg13_lv_pmos w=3.4u l=1u
+XBASE_0_2 tail_gate beta_p vdd vdd sg13_lv_pmos w=3.4u l=1u
+XBASE_0_3 tail_gate beta_p vdd vdd sg13_lv_pmos w=3.4u l=1u
 XCOMPENSATION_SWITCH_0_0 compensation_top enable_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XREPLICA_LOAD_0_0 replica load_gate vdd vdd sg13_lv_pmos w=1.8u l=0.13u
-XREPLICA_LOAD_0_1 replica load_gate vdd vdd sg13_lv_pmos w=1.8u l=0.13u
+XTHRESHOLD_DIODE_0_0 threshold_bias threshold_bias vdd vdd sg13_lv_pmos w=2.5u l=1u
+XTHRESHOLD_MIRROR_0_0 threshold_gate threshold_bias vdd vdd sg13_lv_pmos w=2.5u l=1u
+XTHRESHOLD_START_0_0 threshold_gate beta_p vdd vdd sg13_lv_pmos w=0.5u l=1u
+XTHRESHOLD_OUTPUT_0_0 tail_gate threshold_bias vdd vdd sg13_lv_pmos w=3.65u l=1u
+XTHRESHOLD_OUTPUT_0_1 tail_gate threshold_bias vdd vdd sg13_lv_pmos w=3.65u l=1u
+XTHRESHOLD_OUTPUT_0_2 tail_gate threshold_bias vdd vdd sg13_lv_pmos w=3.65u l=1u
+XTHRESHOLD_OUTPUT_0_3 tail_gate threshold_bias vdd vdd sg13_lv_pmos w=3.65u l=1u
+XTHRESHOLD_OUTPUT_0_4 tail_gate threshold_bias vdd vdd sg13_lv_pmos w=3.65u l=1u
+XTHRESHOLD_OUTPUT_0_5 tail_gate threshold_bias vdd vdd sg13_lv_pmos w=3.65u l=1u
+XTHRESHOLD_PARK_P_0_0 threshold_bias enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XREPLICA_LOAD_0_0 replica load_gate vdd vdd sg13_lv_pmos w=1.65u l=0.13u
+XREPLICA_LOAD_0_1 replica load_gate vdd vdd sg13_lv_pmos w=1.65u l=0.13u
 XAMPLIFIER_BIAS_0_0 amplifier_gate amplifier_gate reference vdd sg13_lv_pmos w=4u l=0.13u
 XAMPLIFIER_COMMON_GATE_0_0 load_gate amplifier_gate replica vdd sg13_lv_pmos w=4u l=0.13u
-XCELL1_LOAD_0_0 ring2_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL1_LOAD_0_1 ring2_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL1_LOAD_1_0 ring2_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL1_LOAD_1_1 ring2_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL4_LOAD_0_0 ring1_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL4_LOAD_0_1 ring1_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL4_LOAD_1_0 ring1_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL4_LOAD_1_1 ring1_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL2_LOAD_0_0 ring3_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL2_LOAD_0_1 ring3_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL2_LOAD_1_0 ring3_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL2_LOAD_1_1 ring3_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL3_LOAD_0_0 ring4_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL3_LOAD_0_1 ring4_n load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL3_LOAD_1_0 ring4_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XCELL3_LOAD_1_1 ring4_p load_gate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XCELL1_LOAD_0_0 ring2_n load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL1_LOAD_0_1 ring2_n load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL1_LOAD_1_0 ring2_p load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL1_LOAD_1_1 ring2_p load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL4_LOAD_0_0 ring1_p load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL4_LOAD_0_1 ring1_p load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL4_LOAD_1_0 ring1_n load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL4_LOAD_1_1 ring1_n load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL2_LOAD_0_0 ring3_n load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL2_LOAD_0_1 ring3_n load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL2_LOAD_1_0 ring3_p load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL2_LOAD_1_1 ring3_p load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL3_LOAD_0_0 ring4_n load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL3_LOAD_0_1 ring4_n load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL3_LOAD_1_0 ring4_p load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
+XCELL3_LOAD_1_1 ring4_p load_gate vdd vdd sg13_lv_pmos w=3.3u l=0.13u
 XBUFFER_DIODE_0_0 buffer_left buffer_left vdd_buffer vdd sg13_lv_pmos w=1u l=0.13u
 XBUFFER_DIODE_0_1 vdd_buffer buffer_left buffer_left vdd sg13_lv_pmos w=1u l=0.13u
 XBUFFER_DIODE_1_0 buffer_right buffer_right vdd_buffer vdd sg13_lv_pmos w=1u l=0.13u
@@ -222,7 +239,13 @@ XR_CONTROL5 xr_control_5 xr_control_6 vss rppd w=0.5u l=4u
 XR_CONTROL6 xr_control_6 xr_control_7 vss rppd w=0.5u l=4u
 XR_CONTROL7 xr_control_7 xr_control_8 vss rppd w=0.5u l=4u
 XR_CONTROL8 xr_control_8 xr_control_9 vss rppd w=0.5u l=4u
-XR_CONTROL9 xr_control_9 limit vss rppd w=0.5u l=4u
+XR_CONTROL9 xr_control_9 xr_control_10 vss rppd w=0.5u l=4u
+XR_CONTROL10 xr_control_10 xr_control_11 vss rppd w=0.5u l=4u
+XR_CONTROL11 xr_control_11 xr_control_12 vss rppd w=0.5u l=4u
+XR_CONTROL12 xr_control_12 xr_control_13 vss rppd w=0.5u l=4u
+XR_CONTROL13 xr_control_13 xr_control_14 vss rppd w=0.5u l=4u
+XR_CONTROL14 xr_control_14 xr_control_15 vss rppd w=0.5u l=4u
+XR_CONTROL15 xr_control_15 limit vss rppd w=0.5u l=4u
 XR_COMPENSATION0 compensation_top xr_compensation_1 vss rppd w=0.5u l=3.65u
 XR_COMPENSATION1 xr_compensation_1 xr_compensation_2 vss rppd w=0.5u l=3.65u
 XR_COMPENSATION2 xr_compensation_2 xr_compensation_3 vss rppd w=0.5u l=3.65u
@@ -230,11 +253,27 @@ XR_COMPENSATION3 xr_compensation_3 xr_compensation_4 vss rppd w=0.5u l=3.65u
 XR_COMPENSATION4 xr_compensation_4 xr_compensation_5 vss rppd w=0.5u l=3.65u
 XR_COMPENSATION5 xr_compensation_5 xr_compensation_6 vss rppd w=0.5u l=3.65u
 XR_COMPENSATION6 xr_compensation_6 xr_compensation_7 vss rppd w=0.5u l=3.65u
-XR_COMPENSATION7 xr_compensation_7 xr_compensation_8 vss rppd w=0.5u l=3.65u
-XR_COMPENSATION8 xr_compensation_8 xr_compensation_9 vss rppd w=0.5u l=3.65u
-XR_COMPENSATION9 xr_compensation_9 xr_compensation_10 vss rppd w=0.5u l=3.65u
-XR_COMPENSATION10 xr_compensation_10 xr_compensation_11 vss rppd w=0.5u l=3.65u
-XR_COMPENSATION11 xr_compensation_11 compensation_upper vss rppd w=0.5u l=3.65u
+XR_COMPENSATION7 xr_compensation_7 compensation_upper vss rppd w=0.5u l=3.65u
+XR_THRESHOLD0 threshold_source xr_threshold_1 vss rppd w=0.5u l=4u
+XR_THRESHOLD1 xr_threshold_1 xr_threshold_2 vss rppd w=0.5u l=4u
+XR_THRESHOLD2 xr_threshold_2 xr_threshold_3 vss rppd w=0.5u l=4u
+XR_THRESHOLD3 xr_threshold_3 xr_threshold_4 vss rppd w=0.5u l=4u
+XR_THRESHOLD4 xr_threshold_4 xr_threshold_5 vss rppd w=0.5u l=4u
+XR_THRESHOLD5 xr_threshold_5 xr_threshold_6 vss rppd w=0.5u l=4u
+XR_THRESHOLD6 xr_threshold_6 xr_threshold_7 vss rppd w=0.5u l=4u
+XR_THRESHOLD7 xr_threshold_7 xr_threshold_8 vss rppd w=0.5u l=4u
+XR_THRESHOLD8 xr_threshold_8 xr_threshold_9 vss rppd w=0.5u l=4u
+XR_THRESHOLD9 xr_threshold_9 xr_threshold_10 vss rppd w=0.5u l=4u
+XR_THRESHOLD10 xr_threshold_10 xr_threshold_11 vss rppd w=0.5u l=4u
+XR_THRESHOLD11 xr_threshold_11 xr_threshold_12 vss rppd w=0.5u l=4u
+XR_THRESHOLD12 xr_threshold_12 xr_threshold_13 vss rppd w=0.5u l=4u
+XR_THRESHOLD13 xr_threshold_13 xr_threshold_14 vss rppd w=0.5u l=4u
+XR_THRESHOLD14 xr_threshold_14 xr_threshold_15 vss rppd w=0.5u l=4u
+XR_THRESHOLD15 xr_threshold_15 xr_threshold_16 vss rppd w=0.5u l=4u
+XR_THRESHOLD16 xr_threshold_16 xr_threshold_17 vss rppd w=0.5u l=4u
+XR_THRESHOLD17 xr_threshold_17 xr_threshold_18 vss rppd w=0.5u l=4u
+XR_THRESHOLD18 xr_threshold_18 xr_threshold_19 vss rppd w=0.5u l=4u
+XR_THRESHOLD19 xr_threshold_19 vss vss rppd w=0.5u l=4u
 XR_REFERENCE_TOP0 vdd xr_reference_top_1 vss rppd w=0.5u l=4u
 XR_REFERENCE_TOP1 xr_reference_top_1 xr_reference_top_2 vss rppd w=0.5u l=4u
 XR_REFERENCE_TOP2 xr_reference_top_2 xr_reference_top_3 vss rppd w=0.5u l=4u

@@ -90,6 +90,34 @@ fn four_cells_with_the_last_one_crossed() {
 }
 
 #[test]
+fn threshold_reference_closes_its_loop_and_parks() {
+    let spice = netlist(&root().join("designs/lo_pll.toml"), "ring_vco_threshold");
+    let has = |drain: &str, gate: &str, source: &str, model: &str| {
+        devices(&spice).iter().any(|[d, g, s, m]| {
+            g == gate && m == model && ((d == drain && s == source) || (d == source && s == drain))
+        })
+    };
+
+    // Vgs of threshold_sense across the resistor, carried by the follower
+    assert!(has("threshold_gate", "threshold_source", "vss", "sg13_lv_nmos"), "threshold_sense");
+    assert!(has("threshold_bias", "threshold_gate", "threshold_source", "sg13_lv_nmos"), "threshold_follower");
+    let resistor: Vec<&str> = spice.lines().filter(|line| line.starts_with("XR_THRESHOLD")).collect();
+    assert_eq!(resistor.len(), 20, "{resistor:?}");
+    assert!(resistor.iter().any(|line| line.split_whitespace().nth(1) == Some("threshold_source")));
+    assert!(resistor.iter().any(|line| line.split_whitespace().nth(2) == Some("vss")));
+
+    // PMOS mirror: diode, copy into the sense device, output into the tails' gate
+    assert!(has("threshold_bias", "threshold_bias", "vdd", "sg13_lv_pmos"), "threshold_diode");
+    assert!(has("threshold_gate", "threshold_bias", "vdd", "sg13_lv_pmos"), "threshold_mirror");
+    assert!(has("tail_gate", "threshold_bias", "vdd", "sg13_lv_pmos"), "threshold_output");
+
+    // Start-up from the beta multiplier, and both loop nodes parked
+    assert!(has("threshold_gate", "beta_p", "vdd", "sg13_lv_pmos"), "threshold_start");
+    assert!(has("threshold_bias", "enable", "vdd", "sg13_lv_pmos"), "threshold_bias parked at vdd");
+    assert!(has("threshold_gate", "enable_b", "vss", "sg13_lv_nmos"), "threshold_gate parked at vss");
+}
+
+#[test]
 fn the_ring_takes_its_count_from_the_design() {
     let spice = netlist(&case("ring_vco_stages_3.toml"), "ring_vco_stages_3");
     ring_of(&spice, 3);

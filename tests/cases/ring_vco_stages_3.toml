@@ -22,13 +22,13 @@ stages      = 3
 output_load = "50 fF"
 
 [ring_vco.ring]
-pair = { w = "12 um",  l = "0.13 um", ng = 4 }
-load = { w = "7.2 um", l = "0.13 um", ng = 2 }
+pair = { w = "14 um",  l = "0.13 um", ng = 4 }
+load = { w = "6.6 um", l = "0.13 um", ng = 2 }
 tail = { w = "21 um",  l = "0.13 um", ng = 6 }
 
 [ring_vco.replica]
 replica_pair     = { w = "6 um",   l = "0.13 um", ng = 2 }
-replica_load     = { w = "3.6 um", l = "0.13 um", ng = 2 }
+replica_load     = { w = "3.3 um", l = "0.13 um", ng = 2 }
 replica_tail     = { w = "10.5 um", l = "0.13 um", ng = 3 }
 reference_switch = { w = "1 um",   l = "0.13 um" }
 
@@ -49,15 +49,21 @@ start_pull   = { w = "1 um",   l = "0.13 um" }
 start_enable = { w = "1 um",   l = "0.13 um" }
 
 [ring_vco.converter]
-base                = { w = "15 um", l = "1 um",    ng = 4 }
-control             = { w = "16 um", l = "0.5 um",  ng = 4 }
-limit               = { w = "20 um", l = "1 um",    ng = 5 }
-control_diode       = { w = "2 um",  l = "0.25 um" }
-control_mirror      = { w = "7 um",  l = "0.25 um", ng = 2 }
-tail_diode          = { w = "4 um",  l = "0.13 um" }
-compensation_switch = { w = "1 um",  l = "0.13 um" }
-compensation_diode  = { w = "3 um",  l = "1 um" }
-compensation_sink   = { w = "4 um",  l = "1 um" }
+base                = { w = "13.6 um",  l = "1 um",    ng = 4 }
+control             = { w = "16 um",    l = "0.5 um",  ng = 4 }
+limit               = { w = "20 um",    l = "1 um",    ng = 5 }
+control_diode       = { w = "2 um",     l = "0.25 um" }
+control_mirror      = { w = "11.25 um", l = "0.25 um", ng = 3 }
+tail_diode          = { w = "4 um",     l = "0.13 um" }
+compensation_switch = { w = "1 um",     l = "0.13 um" }
+compensation_diode  = { w = "3 um",     l = "1 um" }
+compensation_sink   = { w = "12 um",    l = "1 um",    ng = 3 }
+threshold_sense     = { w = "4 um",     l = "1 um" }
+threshold_follower  = { w = "8 um",     l = "0.5 um",  ng = 2 }
+threshold_diode     = { w = "2.5 um",   l = "1 um" }
+threshold_mirror    = { w = "2.5 um",   l = "1 um" }
+threshold_output    = { w = "21.9 um",  l = "1 um",    ng = 6 }
+threshold_start     = { w = "0.5 um",   l = "1 um" }
 
 [ring_vco.buffer]
 buffer_pair  = { w = "2 um",    l = "0.13 um", ng = 2 }
@@ -92,7 +98,8 @@ park_p   = { w = "0.5 um", l = "0.13 um" }
 
 [ring_vco.resistors]
 beta             = { w = "0.5 um", l = "4 um",    bars = 4 }
-control          = { w = "0.5 um", l = "4 um",    bars = 10 }
+control          = { w = "0.5 um", l = "4 um",    bars = 16 }
 reference_top    = { w = "0.5 um", l = "4 um",    bars = 6 }
 reference_bottom = { w = "0.5 um", l = "3.5 um",  bars = 8 }
-compensation     = { w = "0.5 um", l = "3.65 um", bars = 12 }
+compensation     = { w = "0.5 um", l = "3.65 um", bars = 8 }
+threshold        = { w = "0.5 um", l = "4 um",    bars = 20 }
