@@ -304,9 +304,10 @@ landing, in the shared design review.
        report shows the halved margin; no constraint is added to make the
        fault fail.
      - The sizing report and tests/sizing.rs.
-     - open: the sized loop at 40 uA falls to 47.97 deg at ff_cold with Icp
-       halved under the target factors; the fault itself waits for the
-       charge pump and the loop bench
+     - open: halved, ff_cold falls to 47.97 deg at 3.0 GHz/V but keeps
+       50 deg above about 3.59 GHz/V, which the extracted ring's mean slope
+       of 3.61 GHz/V exceeds; the fault waits for Kvco, the charge pump and
+       the loop bench
    * - R15. Resistor corners against the VCO's compensation
      - A Vth / R converter current moves with rppd in the sense of the MOS
        spread.

@@ -182,9 +182,31 @@ The sizing report gives each corner as below (C2 with the 60 fF parasitic).
 | ff_cold | 3.0 | 44 | 5.174 | 53.00 | 5.266 | 59.52 | 47.97 | -50.8 | 0.91 | 1.68 |
 
 sf and fs have the factors of tt. The worst corner sits on the bound, and with
-Icp halved ff_cold falls to 47.97 deg, below 50 deg, so the halved-current
-fault should fail phase_margin once the charge pump and the loop bench exist.
-The catch is narrow, as the architecture expected.
+Icp halved ff_cold falls to 47.97 deg, below 50 deg, at its target Kvco of
+3.0 GHz/V. The halved-current fault fails phase_margin only at a corner whose
+Kvco stays below a threshold, because a higher Kvco moves the halved loop's
+crossover back towards the peak of its margin. The thresholds below are the
+Kvco at which the halved loop's delayed margin reaches 50 deg, found by
+bisection with `pllgen loop` on 2026-12-21 on loop files of each corner's R1,
+C1, C2 with the 60 fF parasitic and half its Icp from
+designs/lo_pll.sized.toml. The last column is the extracted ring's mean slope
+from vctrl = 0.3 to 0.9 V (section 10.4).
+
+| Corner | Kvco target (GHz/V) | Halved margin at the target (deg) | Threshold (GHz/V) | Ring's mean slope (GHz/V) |
+|---|---|---|---|---|
+| tt | 2.5 | 49.56 | 2.59 | 2.53 |
+| ss_hot | 2.2 | 51.19 | 2.01 | 1.83 |
+| ff_cold | 3.0 | 47.97 | 3.59 | 3.61 |
+| sf | 2.5 | 49.56 | 2.59 | 2.47 |
+| fs | 2.5 | 49.56 | 2.59 | 2.60 |
+
+At ff_cold, where the sizing's catch lies, and at fs the ring's mean slope is
+above the threshold, so the catch at those corners is not shown for the drawn
+VCO. The mean slopes at tt, ss_hot and sf lie below their thresholds, but the
+margin depends on Kvco at the lock point, not on a mean slope, and the vco
+bench measures Kvco only once the buffers switch. The fault therefore waits
+for plan:goal:vco_gain in signoff/pending as well as for the charge pump and
+the loop bench. The catch is narrow, as the architecture expected.
 
 The spur estimate binds too. At ff_cold it gives -50.8 dBc against -50 dBc,
 and it keeps C2 at 6 units. A run of `pllgen size` on a copy of the design
