@@ -94,12 +94,17 @@ cell, tests and fault patch (commit fd24f52, 8 cores, 2026-12-20), CI took
 cores by taskset, CI of commit ed9120d took 32 min 38 s of wall time and
 57.6 core-minutes; its spec group took 616 s and its three faults 820 s.
 
-On 2026-12-21 a machine with slower cores ran CI. On 6 of its cores, CI of
-commit 3a0bab0 (before the crossing corners and the ring bench) took 37 min
-16 s and 125 core-minutes (user and system, by the shell's ``times``), with
-tests/divider_bench.rs at 288 s, so the cores run the same benches at about
-half the speed of the earlier machine, and CI at 2 cores of this machine is
-over the 60-minute limit. signoff/pending lists the gap.
+On 2026-12-21 a machine with slower cores ran CI. Held to 2 of its cores by
+taskset, CI of commit 376ee8e took 76 min 36 s of wall time and 138
+core-minutes (user and system, by the shell's ``times``); its spec group took
+1,708 s and its three faults 1,524 s, and its longest test binaries were
+tests/divider_bench.rs (360 s), tests/faults.rs (345 s), tests/pfd_bench.rs
+(182 s) and tests/bench_scripts.rs (146 s). On 6 of its cores on the same
+day, CI of commit 3a0bab0 (before the crossing corners and the ring bench)
+took 37 min 16 s and 125 core-minutes, with tests/divider_bench.rs at 288 s,
+so the cores run the same benches at about half the speed of the earlier
+machine. CI at 2 cores of this machine is over the 60-minute limit, and
+signoff/pending lists the gap.
 
 The vco_ring figures are the wall times of ``signoff sim signoff/lo_pll.toml
 vco_ring --corner tt`` and ``--corner ss_cold`` on 2026-12-21, each run alone

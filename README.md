@@ -1047,31 +1047,30 @@ with the bench, with fails = "spec:vco_low".
 
 ## 11. Sign-off state
 
-`bash .ci/run` on a clean clone of commit ed9120d, with shared/ beside it and
-an empty HOME, held to 2 of the machine's cores by taskset, took 1,958 s
-(33 min) of wall time on 2026-12-20. It ran 189 tests, all passing, printed the sizing report, and
-ended in SIGNOFF OPEN. cap_array, nmos_mirror_array, pmos_mirror_array,
-divider, pfd and ring_vco pass drc, lvs, pex, lef and rebuilt, the sized file
-passes rebuilt against a fresh sizing, the eight goals (two mirrors, the
-divider's supply and parked current, and the phase detector's pulse, gain
-error, frequency sense and parked current) pass, the faults divider_no_hold,
-pfd_single_delay and pfd_ref_inverters are caught, and the copied limits pass
-lock. The rows bandwidth_model, phase_margin_model, divider_parked,
-pfd_path_skew and pfd_reset_delay are met. The divider's top-frequency goal
-(section 8.4) and the upper end of the phase detector's reset-delay window
-(section 9.4) are not met, and the VCO's bench, goals and fault wait for its
-buffers (section 10.4); all are listed in signoff/pending. Every other row of
-the specification is open in signoff/pending, because the blocks that its
-benches need are not drawn yet. The same run on all 8 cores, of commit
-fd24f52 (the VCO before its sizes were recentred), took 1,377 s.
+`bash .ci/run` on a clean clone of commit 376ee8e, with shared/ beside it and
+an empty HOME, held to 2 of the machine's cores by taskset, took 4,596 s
+(77 min) of wall time and 138 core-minutes on 2026-12-21. It ran 190 tests,
+all passing, printed the sizing report, and ended in SIGNOFF OPEN.
+cap_array, nmos_mirror_array, pmos_mirror_array, divider, pfd and ring_vco
+pass drc, lvs, pex, lef and rebuilt, the sized file passes rebuilt against a
+fresh sizing, the eleven goals (two mirrors, the divider's supply and parked
+current, the phase detector's pulse, gain error, frequency sense and parked
+current, and the ring's frequency at 0.3 and 0.9 V and its reach of 3.5 GHz)
+pass, the faults divider_no_hold, pfd_single_delay and pfd_ref_inverters are
+caught, and the copied limits pass lock. The rows bandwidth_model,
+phase_margin_model, divider_parked, pfd_path_skew and pfd_reset_delay are
+met. The divider's top-frequency goal (section 8.4) and the upper end of the
+phase detector's reset-delay window (section 9.4) are not met, and the VCO's
+bench, goals and fault wait for its buffers (section 10.4); all are listed
+in signoff/pending. Every other row of the specification is open in
+signoff/pending, because the blocks that its benches need are not drawn yet.
 
-On a machine with slower cores, on 2026-12-21, the same command on a clean
-clone of commit 3a0bab0 (before the crossing corners and the ring bench),
-held to 6 of its cores, took 2,236 s and 125 core-minutes, about 62 minutes
-at 2 cores, where the earlier machine had taken 33 minutes and 58
-core-minutes on 2. That is over CI's limit of 60 minutes on 2 cores, before
-the ring bench's 10 to 12 core-minutes, and the gap is listed in
-signoff/pending.
+The 77 minutes are over CI's limit of 60 minutes on 2 cores, and the gap is
+listed in signoff/pending. This machine's cores are slower than those of the
+earlier records in doc/ci_budget.rst: a clean clone of commit 3a0bab0,
+before the crossing corners and the ring bench, took 2,236 s and 125
+core-minutes on 6 cores of it that day, about 62 minutes at 2 cores, where
+the earlier machine had taken 33 minutes and 58 core-minutes on 2.
 
 ## 12. Repository
 
