@@ -149,13 +149,16 @@ def oscillation(times, values, span, vdd):
     if found is None:
         return None
     rises, mean = found
-    for earlier, later in zip(rises, rises[1:]):
-        low = bisect.bisect_left(times, earlier)
-        high = bisect.bisect_right(times, later)
-        inside = values[low:high]
+    for inside in period_values(times, values, rises):
         if not inside or min(inside) > SWING * vdd or max(inside) < (1 - SWING) * vdd:
             return None
     return 1 / mean
+
+
+def period_values(times, values, rises):
+    """The samples of each period between successive rises."""
+    for earlier, later in zip(rises, rises[1:]):
+        yield values[bisect.bisect_left(times, earlier):bisect.bisect_right(times, later)]
 
 
 def first_oscillating(frequencies):
@@ -361,10 +364,11 @@ def staircase_result(log):
     return int(steps), bool(found)
 
 
-def deck(template, header, netlist, vco, divider, kick, start, enables, load, run):
+def deck(template, header, netlist, vco, divider, kick, start, enables, load, run, options=""):
     values = {
         "HEADER": str(header),
         "NETLIST": str(netlist),
+        "OPTIONS": options,
         "START": f"{start:.6f}",
         "ENABLE": enables[0],
         "DIVIDER_ENABLE": enables[1],

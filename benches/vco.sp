@@ -3,11 +3,15 @@
 * benches/vco.py fills the marked fields and runs this deck twice: a staircase
 * of vctrl from 0.3 V that stops at its first oscillating step and goes on
 * through the fixed points, then the steps either side of 3.5 GHz. It also
-* runs an operating point with enable low.
+* runs an operating point with enable low. benches/vco_ring.py runs it once,
+* with a transient from the operating point at each of its levels of vctrl.
 * ==============================================================================
 
 .include @HEADER@
 .include @NETLIST@
+
+* Options that the driver adds, if any
+@OPTIONS@
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -23,8 +27,8 @@ Vbench   vdd_bench   0 {vdd}
 * ------------------------------------------------------------------------------
 * Control and enable
 * ------------------------------------------------------------------------------
-* The control script alters vctrl between holds. The VCO is enabled from the
-* operating point on and the divider from the start of the run.
+* The control script alters vctrl between holds or runs. The VCO is enabled
+* from the operating point on and the divider from early in each run.
 
 Vctrl            vctrl          0 dc @START@
 Venable          enable         0 @ENABLE@
@@ -46,8 +50,8 @@ Xload_nmos load div 0         0         sg13_lv_nmos w=1u l=0.13u
 * ------------------------------------------------------------------------------
 * Kick
 * ------------------------------------------------------------------------------
-* A short differential charge into the first ring cell at the start of every
-* hold, so that a ring at its balanced operating point is set off.
+* A short differential charge into the first ring cell early in every hold or
+* run, so that a ring at its balanced operating point is set off.
 
 @KICK@
 

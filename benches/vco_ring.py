@@ -3,7 +3,6 @@
 # vco_ring.py    ring VCO's core frequency across the tuning range
 # ==============================================================================
 
-import bisect
 import os
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ import spice_text
 from spice_text import BenchError, instance_line, ngspice, signoff_paths, subckt_ports
 from vco import (
     CELL, DESIGN, DIVIDER_CELL, DIVIDER_INSTANCE, DIVIDER_NETS, INSTANCE, KICK_NETS, NETS, design_values, enable_rising,
-    deck, kick_lines, regular_rises, report,
+    deck, kick_lines, period_values, regular_rises, report,
 )
 
 # Each level is a transient of its own from the operating point, so that the
@@ -26,6 +25,10 @@ KICK_DELAY = 0.1e-9           # s, the vco bench's kick, once in each run
 MIN_SWING = 0.05              # V, peak to peak of ring1_p - ring1_n in every period
 DECAY = 0.05                  # largest fall of that swing from the first period to the last
 
+# A 10 Gohm shunt on every node lets ngspice find the operating point at ss,
+# 1.14 V and -40 C, where it fails without one. It adds 0.1 nA a node.
+OPTIONS = ".option rshunt=1e10"
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -35,13 +38,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def swings(times, difference, rises):
     """Peak-to-peak of the difference in each period between the rises."""
-    found = []
-    for earlier, later in zip(rises, rises[1:]):
-        low = bisect.bisect_left(times, earlier)
-        high = bisect.bisect_right(times, later)
-        inside = difference[low:high]
-        found.append(max(inside) - min(inside) if inside else 0.0)
-    return found
+    return [max(inside) - min(inside) if inside else 0.0 for inside in period_values(times, difference, rises)]
 
 
 def oscillation(times, difference, span):
@@ -60,26 +57,22 @@ def oscillation(times, difference, span):
     return 1 / mean
 
 
-def reaches(points, target):
-    """1 where the frequency rises through the target between two adjacent
-    levels that both oscillate, 0 otherwise. points are (mV, Hz or None), in
-    any order."""
-    ordered = sorted(points)
-    for (_, below), (_, above) in zip(ordered, ordered[1:]):
-        if below is not None and above is not None and below <= target <= above:
-            return 1
-    return 0
-
-
 def crossing(points, target):
     """The control voltage (V) at which the frequency rises through the
-    target, interpolated between adjacent levels that both oscillate, or
-    None."""
+    target, interpolated between two adjacent levels that both oscillate, or
+    None. points are (mV, Hz or None), in any order."""
     ordered = sorted(points)
     for (low, below), (high, above) in zip(ordered, ordered[1:]):
-        if below is not None and above is not None and below <= target <= above and above > below:
-            return (low + (target - below) / (above - below) * (high - low)) / 1000
+        if below is not None and above is not None and below <= target <= above:
+            share = (target - below) / (above - below) if above > below else 0.0
+            return (low + share * (high - low)) / 1000
     return None
+
+
+def reaches(points, target):
+    """1 where the frequency rises through the target between two adjacent
+    levels that both oscillate (crossing), 0 otherwise."""
+    return 0 if crossing(points, target) is None else 1
 
 
 # ------------------------------------------------------------------------------
@@ -139,13 +132,13 @@ def main(environment):
     text = netlist.read_text()
     vco = instance_line(subckt_ports(text, CELL), NETS, CELL, INSTANCE)
     divider = instance_line(subckt_ports(text, DIVIDER_CELL), DIVIDER_NETS, DIVIDER_CELL, DIVIDER_INSTANCE)
-    template = (ROOT / "benches" / "vco_ring.sp").read_text()
+    template = (ROOT / "benches" / "vco.sp").read_text()
 
     for level in LEVELS:
         (folder / waves_name(level)).unlink(missing_ok=True)
     kick = kick_lines(text, KICK_DELAY, 2 * LENGTH)
     enables = ("dc {vdd}", enable_rising())
-    ring_deck = deck(template, header, netlist, vco, divider, kick, LEVELS[0] / 1000, enables, load, control())
+    ring_deck = deck(template, header, netlist, vco, divider, kick, LEVELS[0] / 1000, enables, load, control(), OPTIONS)
     ngspice(folder, "ring", ring_deck)
     saved = vectors()
     runs = {}

@@ -150,6 +150,12 @@ class Target(unittest.TestCase):
     def test_target_just_inside_and_just_outside_the_range(self):
         self.assertEqual(vco_ring.reaches([(300, 2.7e9), (600, 3.1e9), (900, 3.5e9)], TARGET), 1)
         self.assertEqual(vco_ring.reaches([(300, 2.7e9), (600, 3.1e9), (900, 3.499e9)], TARGET), 0)
+        self.assertAlmostEqual(vco_ring.crossing([(300, 2.7e9), (600, 3.1e9), (900, 3.5e9)], TARGET), 0.9)
+
+    def test_flat_range_at_the_target_gives_its_lower_level(self):
+        points = [(300, 3.5e9), (600, 3.5e9), (900, 4.2e9)]
+        self.assertEqual(vco_ring.reaches(points, TARGET), 1)
+        self.assertAlmostEqual(vco_ring.crossing(points, TARGET), 0.3)
 
     def test_level_without_oscillation_breaks_the_range(self):
         points = [(300, 2.7e9), (600, None), (900, 4.2e9)]

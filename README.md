@@ -940,8 +940,8 @@ divider, and compares every figure with the stand-in's own law: 2.6 GHz +
 2.5 GHz/V x (vctrl - 0.35 V), 1.2 mA and 0.6 mA.
 
 benches/vco_ring.py is the ring's own bench, the smallest check of vco_low
-and vco_high while the buffers do not switch. It runs benches/vco_ring.sp on
-the extracted ring_vco and divider with the loads of the vco bench, and takes
+and vco_high while the buffers do not switch. It runs the vco bench's deck,
+benches/vco.sp, on the extracted ring_vco and divider, and takes
 the frequency of ring1_p - ring1_n with vctrl held at 0.3, 0.6 and 0.9 V,
 each in a transient of 7 ns of its own from the operating point. A kick of
 20 uA for 20 ps into ring1_p and out of ring1_n 0.1 ns into each run sets the
@@ -953,9 +953,9 @@ their mean, at least 50 mV peak to peak in every period, and a last period
 that swings no more than 5% below the first. The bench prints f_300mv_ghz,
 f_600mv_ghz and f_900mv_ghz for the levels that oscillate, reaches_target
 (1 when the frequency rises through 3.5 GHz between two adjacent levels that
-both oscillate) and target_control_v, the level interpolated there. The deck
-sets rshunt to 10 Gohm, without which ngspice finds no operating point at
-ss_cold. The stretch rows ring_low (f_300mv_ghz at most 3.2 GHz), ring_high
+both oscillate) and target_control_v, the level interpolated there. The
+driver adds an rshunt of 10 Gohm to the deck, without which ngspice finds no
+operating point at ss_cold. The stretch rows ring_low (f_300mv_ghz at most 3.2 GHz), ring_high
 (f_900mv_ghz at least 3.8 GHz) and ring_target (reaches_target at least 1)
 print the figures at all seven corners, and a goal on each gates its worst
 corner.
